@@ -111,14 +111,18 @@ def storage_nodes(word, bit):
     return f"{base}.q", f"{base}.qb"
 
 
-def nodesets(stored):
-    """Every storage node starts on the side of the stored pattern, so the operating point is not the metastable one."""
-    lines = ["* stored pattern: a .nodeset on both nodes of every cell"]
+def held_pattern(stored):
+    """The stored pattern as .ic on the high node of every cell.
+
+    A .nodeset is dropped once ngspice falls back to gmin stepping, and the symmetric cells then settle at their
+    metastable point. An .ic on the high node alone holds it at vdd, its own level, during the operating point and
+    leaves the low node free to sit at vvss, so the operating point is the retention state itself.
+    """
+    lines = ["* stored pattern: .ic on the high node of every cell"]
     for word, value in enumerate(stored):
         for bit, level in enumerate(bits(value)):
             q, qb = storage_nodes(word, bit)
-            high, low = (q, qb) if level else (qb, q)
-            lines.append(f".nodeset v({high})={{vdd}} v({low})=0.3")
+            lines.append(f".ic v({q if level else qb})={{vdd}}")
     return lines
 
 
@@ -210,7 +214,7 @@ def macro():
     stop = edge(cycle) + 2.0
 
     lines = header("cam16x16 macro bench: release, 16 writes, 32 searches at 50 MHz, 16 reads")
-    lines += clock() + [""] + host.sources() + dut_and_loads() + [""] + nodesets(old) + [""]
+    lines += clock() + [""] + host.sources() + dut_and_loads() + [""] + held_pattern(old) + [""]
     lines += [f"* pd released at {edge(release_cycle) + HOST_DELAY:.1f} ns; searches from {searches_from:.1f} to "
               f"{searches_to:.1f} ns", ""]
     lines += saves([f"v({q})" for word in range(WORDS) for bit in range(BITS) for q in storage_nodes(word, bit)])
@@ -274,7 +278,7 @@ def wake(first="search"):
     title = ("cam16x16 wake bench: retention with the clock running, release, one search, 16 reads" if first == "search"
              else "cam16x16 wake bench: retention, release, a write as the first operation, 16 reads")
     lines = header(title)
-    lines += clock() + [""] + host.sources() + dut_and_loads() + [""] + nodesets(old) + [""]
+    lines += clock() + [""] + host.sources() + dut_and_loads() + [""] + held_pattern(old) + [""]
     lines += [f"* pd released at {release:.1f} ns; first operation accepted at {edge(first_cycle):.1f} ns", ""]
     lines += saves([f"v({node})" for node in nodes])
     lines += ["", ".control", f"tran 0.05n {stop:.1f}n 0 0.5n"]
@@ -309,10 +313,11 @@ def entry():
              BANNER, ".include ../spice/cam16x16.sp", "",
              "* supplies: the macro alone on vsup, the host on vh", "vsup vdd 0 {vdd}", "vh vh 0 {vdd}", ""]
     lines += clock(stop_after=entry_cycle) + [""]
-    # The pd source carries dc {vdd}, so the op after the transient is the retention operating point.
+    # v_pd_hold raises pd for a second, 2 ps transient, whose operating point is the retention state.
     sources = host.sources()
-    sources = [line.replace("v_pd h_pd 0 pwl(", "v_pd h_pd 0 dc {vdd} pwl(") for line in sources]
-    lines += sources + dut_and_loads() + [""] + nodesets(old) + [""]
+    sources = [line.replace("v_pd h_pd 0 pwl(", "v_pd h_pd pd_hold pwl(") for line in sources]
+    sources.append("v_pd_hold pd_hold 0 dc 0")
+    lines += sources + dut_and_loads() + [""] + held_pattern(old) + [""]
     nodes = [q for word in range(WORDS) for bit in range(BITS) for q in storage_nodes(word, bit)]
     lines += saves([f"v({node})" for node in nodes])
     last = "length(v(xdut.vvss)) - 1"
@@ -336,7 +341,8 @@ def entry():
             q, qb = storage_nodes(word, bit)
             sign = "" if level else "-"
             lines += [f"if {sign}(v({q})[{last}] - v({qb})[{last}]) < 0", "  let errors = errors + 1", "end"]
-    lines += ["print errors", "op", "let vvss_dc = v(xdut.vvss)", "print vvss_dc", "print vvss_end",
+    lines += ["print errors", "let vdd_now = v(vdd)[0]", "alter v_pd_hold dc = $&vdd_now", "tran 1p 2p",
+              "let vvss_dc = v(xdut.vvss)[0]", "let vvss_end = tran1.vvss_end", "print vvss_dc", "print vvss_end",
               "let settle_error_pct = 100 * abs(vvss_end - vvss_dc) / vvss_dc", "print settle_error_pct",
               ".endc", ".end", ""]
     (HERE / "entry.sp").write_text("\n".join(lines))

@@ -1,0 +1,1 @@
+"""Cell margin measurements for the cam16x16 benches."""

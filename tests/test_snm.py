@@ -1,0 +1,213 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure.snm import (SweepError, butterfly_lobes, butterfly_snm, expected_maximum,
+                         ncurve_margins, read_sweep, worst_of_n)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+# ideal inverters
+
+def ramp_inverter(x, start, stop, supply=1.0):
+    """Piecewise-linear inverter: supply below start, 0 above stop, a straight line between."""
+    return supply * np.clip((stop - x) / (stop - start), 0.0, 1.0)
+
+
+def sweep(step=0.001, supply=1.0):
+    return np.round(np.arange(0.0, supply + step / 2, step), 9)
+
+
+def test_mirrored_ideal_inverters_give_their_square():
+    # A transition of width 2d centred on half the supply leaves a square of side
+    # supply/2 - d in each lobe: the square sits in the corner, its top-right vertex at
+    # (x1, supply), where x1 = supply/2 - d is the start of the transition.
+    x = sweep()
+    out = ramp_inverter(x, 0.4, 0.6)
+    low, high = butterfly_lobes(x, out, out)
+    assert low == pytest.approx(0.4, abs=1e-3)
+    assert high == pytest.approx(0.4, abs=1e-3)
+
+
+def test_step_inverters_give_half_the_supply():
+    x = sweep()
+    out = ramp_inverter(x, 0.499, 0.501)
+    assert butterfly_snm(x, out, out) == pytest.approx(0.499, abs=1e-3)
+
+
+def test_unity_gain_line_has_no_margin():
+    x = sweep()
+    out = 1.0 - x
+    assert abs(butterfly_snm(x, out, out)) < 1e-3
+
+
+def test_unequal_lobes_give_the_smaller_in_either_order():
+    # Curve A switches between 0.18 and 0.86, curve B between 0.14 and 0.82, so one
+    # lobe is min(0.18, 1 - 0.82) = 180 mV and the other min(0.14, 1 - 0.86) = 140 mV.
+    x = sweep()
+    curve_a = ramp_inverter(x, 0.18, 0.86)
+    curve_b = ramp_inverter(x, 0.14, 0.82)
+    lobes = butterfly_lobes(x, curve_a, curve_b)
+    assert sorted(lobes) == pytest.approx([0.140, 0.180], abs=1e-3)
+    assert butterfly_snm(x, curve_a, curve_b) == pytest.approx(0.140, abs=1e-3)
+    assert butterfly_snm(x, curve_b, curve_a) == pytest.approx(0.140, abs=1e-3)
+
+
+def test_monostable_pair_has_no_margin():
+    # B never pulls below 0.4 V, which is past A's whole transition, so one state cannot hold.
+    x = sweep()
+    curve_a = ramp_inverter(x, 0.05, 0.35)
+    weak = 0.4 + 0.6 * ramp_inverter(x, 0.3, 0.7)
+    low, high = sorted(butterfly_lobes(x, curve_a, weak))
+    assert low < 1e-3
+    assert high == pytest.approx(0.44, abs=1e-3)
+
+
+def test_rising_curve_is_refused():
+    x = sweep()
+    with pytest.raises(SweepError, match="rises"):
+        butterfly_lobes(x, x, 1.0 - x)
+
+
+def test_nan_in_curve_is_refused():
+    x = sweep()
+    out = ramp_inverter(x, 0.4, 0.6)
+    out[300] = np.nan
+    with pytest.raises(SweepError, match="NaN"):
+        butterfly_lobes(x, out, out)
+
+
+# N-curve
+
+def cubic_current(v, scale=1e-3, zeros=(0.0, 0.4, 1.2)):
+    first, second, third = zeros
+    return scale * (v - first) * (v - second) * (v - third)
+
+
+def test_ncurve_of_a_cubic():
+    # I = k v (v - 0.4)(v - 1.2), k = 1 mA/V^3. The peak between the first two zeros is
+    # where 3 v^2 - 3.2 v + 0.48 = 0, v = 0.18057, I = 40.39 uA.
+    v = np.linspace(-0.1, 1.3, 1401)
+    svnm, sinm = ncurve_margins(v, cubic_current(v))
+    assert svnm == pytest.approx(0.400, abs=1e-3)
+    assert sinm == pytest.approx(40.39e-6, abs=0.05e-6)
+
+
+def test_ncurve_flipped_sign_is_caught():
+    v = np.linspace(-0.1, 1.3, 1401)
+    with pytest.raises(SweepError, match="sign"):
+        ncurve_margins(v, -cubic_current(v))
+
+
+def test_ncurve_with_two_zeros_is_refused():
+    v = np.linspace(-0.1, 1.0, 1101)
+    with pytest.raises(SweepError, match="three zeros"):
+        ncurve_margins(v, cubic_current(v))
+
+
+# worst-of-n
+
+def test_expected_maximum_of_40_and_256():
+    assert expected_maximum(40) == pytest.approx(2.1608, abs=0.01)
+    assert expected_maximum(256) == pytest.approx(2.8269, abs=0.01)
+    assert expected_maximum(1) == pytest.approx(0.0, abs=1e-6)
+    assert expected_maximum(2) == pytest.approx(1.0 / math.sqrt(math.pi), abs=1e-4)
+
+
+def test_worst_of_n_subtracts_sigma():
+    assert worst_of_n(150.0, 15.0, 40) == pytest.approx(150.0 - 2.1608 * 15.0, abs=0.2)
+    assert worst_of_n(150.0, 15.0, 256) < worst_of_n(150.0, 15.0, 40)
+
+
+# sweep files
+
+def write_sweep(path, header, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+def good_files(folder, mode):
+    x = sweep(step=0.01)
+    out = ramp_inverter(x, 0.4, 0.6)
+    write_sweep(os.path.join(folder, f"{mode}_butterfly.txt"),
+                ["v-sweep", "v(sweep)", "v(outa)", "v(outb)"], [x, x, out, out])
+    v = np.linspace(-0.1, 1.3, 141)
+    write_sweep(os.path.join(folder, f"{mode}_ncurve.txt"),
+                ["v-sweep", "v(nq)", "inject"], [v, v, cubic_current(v)])
+
+
+def run_post(mode, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "measure.snm_post", mode], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_post_prints_figures(tmp_path):
+    good_files(tmp_path, "hold")
+    result = run_post("hold", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["hold_snm_mv"]) == pytest.approx(400, abs=2)
+    assert float(figures["hold_svnm_mv"]) == pytest.approx(400, abs=2)
+    assert float(figures["hold_sinm_ua"]) == pytest.approx(40.39, abs=0.5)
+
+
+def test_post_fails_on_missing_sweep(tmp_path):
+    result = run_post("read", tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert result.stdout == ""
+
+
+def test_post_fails_on_garbled_sweep(tmp_path):
+    good_files(tmp_path, "read")
+    with open(os.path.join(CASES, "garbled_butterfly.txt")) as source:
+        text = source.read()
+    (tmp_path / "read_butterfly.txt").write_text(text)
+    result = run_post("read", tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+    assert result.stdout == ""
+
+
+def test_short_sweep_is_refused():
+    with pytest.raises(SweepError, match="only 3 points"):
+        read_sweep(os.path.join(CASES, "short_ncurve.txt"), ["v(nq)", "inject"])
+
+
+def test_non_monotonic_sweep_is_refused(tmp_path):
+    x = sweep(step=0.01)
+    x[50], x[51] = x[51], x[50]
+    path = tmp_path / "swapped.txt"
+    write_sweep(path, ["v-sweep", "v(nq)", "inject"], [x, x, x])
+    with pytest.raises(SweepError, match="strictly increasing"):
+        read_sweep(str(path), ["v(nq)", "inject"])
+
+
+def test_nan_in_file_is_refused(tmp_path):
+    x = sweep(step=0.01)
+    y = x.copy()
+    y[10] = np.nan
+    path = tmp_path / "nan.txt"
+    write_sweep(path, ["v-sweep", "v(nq)", "inject"], [x, x, y])
+    with pytest.raises(SweepError, match="NaN"):
+        read_sweep(str(path), ["v(nq)", "inject"])
+
+
+def test_missing_column_is_refused(tmp_path):
+    good_files(tmp_path, "hold")
+    with pytest.raises(SweepError, match="not in header"):
+        read_sweep(str(tmp_path / "hold_ncurve.txt"), ["v(q)", "inject"])
+
+
+def test_post_refuses_unknown_mode(tmp_path):
+    result = run_post("write", tmp_path)
+    assert result.returncode != 0
