@@ -147,6 +147,9 @@ def split_check(stored, index="0"):
 
 def header(title):
     return [title, BANNER, ".include ../spice/cam16x16.sp", "",
+            "* ngspice's default reltol here, not the 1e-4 of the block benches: it halves the run time of the whole",
+            "* macro, and every figure of these decks is a logic level or a time well over a picosecond",
+            ".options reltol=1e-3", "",
             "* supplies: the macro alone on vsup, the host on vh",
             "vsup vdd 0 {vdd}", "vh vh 0 {vdd}", ""]
 
@@ -222,7 +225,8 @@ def macro():
     lines += split_check(old)
     lines += [f"meas tran supply_avg avg i(vsup) from={searches_from:.1f}n to={searches_to:.1f}n",
               f"meas tran vdd_avg avg v(vdd) from={searches_from:.1f}n to={searches_to:.1f}n",
-              "let search_power_uw = -supply_avg * vdd_avg * 1e6", "print search_power_uw"]
+              "let search_power_uw = -supply_avg * vdd_avg * 1e6", "print search_power_uw",
+              "let timepoints = length(time)", "print timepoints"]
     lines += waves_line("macro", ["v(vdd)"] + [f"v({name})" for name in OUTPUTS])
     lines += [".endc", ".end", ""]
     (HERE / "macro.sp").write_text("\n".join(lines))
@@ -240,12 +244,11 @@ def wake(first="search"):
     release = edge(release_cycle) + HOST_DELAY
     host.set(release, pd=0)
     target = 5
-    first_cycle = release_cycle + 2  # the first rising edge with ready high
+    first_cycle = release_cycle + 1  # the first rising edge with ready high
 
     # flags and rdata low in retention and until their first operation
-    for time in (edge(1) + 5, edge(2) + 15, edge(release_cycle) + 5, edge(release_cycle) + 15,
-                 edge(release_cycle + 1) + 9.5, edge(release_cycle + 1) + 19.5):
-        host.expect_outputs(time, 0, 0, ready=int(time > edge(release_cycle) + PERIOD / 2 + 1))
+    for time in (edge(1) + 5, edge(2) + 15, edge(release_cycle) + 5, edge(release_cycle) + 15, edge(first_cycle) - 0.5):
+        host.expect_outputs(time, 0, 0, ready=int(time > edge(release_cycle) + PERIOD / 2 + 2))
 
     # the held operation: set with the release, accepted at the first edge with ready high
     flags = 0
@@ -287,16 +290,17 @@ def wake(first="search"):
         lines += [f"meas tran retention_avg avg i(vsup) from={retention_from:.1f}n to={retention_to:.1f}n",
                   "let retention_ua = -retention_avg * 1e6", "print retention_ua"]
     lines += waves_line(name, ["v(vdd)"] + [f"v({name})" for name in OUTPUTS])
-    lines += waves_line(f"{name}_cells", [f"v({node})" for node in nodes])
+    if first == "search":
+        lines += waves_line(f"{name}_cells", [f"v({node})" for node in nodes])
     lines += [".endc", ".end", ""]
     (HERE / f"{name}.sp").write_text("\n".join(lines))
     cells = [{"q": storage_nodes(word, bit)[0], "qb": storage_nodes(word, bit)[1], "level": level}
              for word, value in enumerate(old) for bit, level in enumerate(bits(value))]
-    extra = {"release_ns": release, "first_operation_ns": edge(first_cycle), "cells": cells,
-             "separation_window_ns": [release, edge(first_cycle) + PERIOD]}
+    extra = {"release_ns": release, "first_operation_ns": edge(first_cycle)}
     if first == "search":
-        extra["wake_flags_ns"] = [edge(first_cycle), edge(first_cycle) + PERIOD / 2]
-        extra["expected_flags"] = flags
+        # the write of wake_write moves cells on purpose, so separation is taken in the wake deck alone
+        extra |= {"cells": cells, "separation_window_ns": [release, edge(first_cycle) + PERIOD],
+                  "wake_flags_ns": [edge(first_cycle), edge(first_cycle) + PERIOD / 2], "expected_flags": flags}
     write_checks(name, host, extra)
 
 
@@ -309,9 +313,7 @@ def entry():
     host.set(entry_time, pd=1)
     stop_us = 2000.0
 
-    lines = ["cam16x16 entry bench: active into retention with the clock stopped, vvss against its operating point",
-             BANNER, ".include ../spice/cam16x16.sp", "",
-             "* supplies: the macro alone on vsup, the host on vh", "vsup vdd 0 {vdd}", "vh vh 0 {vdd}", ""]
+    lines = header("cam16x16 entry bench: active into retention with the clock stopped, vvss against its operating point")
     lines += clock(stop_after=entry_cycle) + [""]
     # v_pd_hold raises pd for a second, 2 ps transient, whose operating point is the retention state.
     sources = host.sources()

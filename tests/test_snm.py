@@ -6,6 +6,8 @@ import sys
 import numpy as np
 import pytest
 
+from benches import gen_hold_snm
+from measure import hold_bench
 from measure.snm import (SweepError, butterfly_lobes, butterfly_snm, expected_maximum,
                          ncurve_margins, read_sweep, worst_of_n)
 
@@ -211,3 +213,122 @@ def test_missing_column_is_refused(tmp_path):
 def test_post_refuses_unknown_mode(tmp_path):
     result = run_post("write", tmp_path)
     assert result.returncode != 0
+
+
+# hold bench
+
+
+def write_raw(path, point):
+    lines = ["Title: test", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(point)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(point)]
+    lines.append("Values:")
+    for index, value in enumerate(point.values()):
+        lines.append(f"{' 0' if index == 0 else ''}\t{value:.15e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def retention_point(vvss=0.3, supply=1.2):
+    point = {"v(vdda)": supply, "v(vvss)": vvss, "i(vdda)": -2.1e-9}
+    for word in range(gen_hold_snm.WORDS):
+        for bit in range(gen_hold_snm.BITS):
+            high, low = gen_hold_snm.storage_nodes(word, bit)
+            point[f"v({high})"] = supply
+            point[f"v({low})"] = vvss
+    return point
+
+
+def test_raw_file_round_trip(tmp_path):
+    point = retention_point()
+    write_raw(tmp_path / "retention.raw", point)
+    assert hold_bench.read_raw(tmp_path / "retention.raw") == pytest.approx(point)
+
+
+def test_garbled_raw_file_is_refused():
+    with pytest.raises(hold_bench.BenchError, match="not a number"):
+        hold_bench.read_raw(os.path.join(CASES, "garbled_retention.txt"))
+
+
+def test_missing_raw_file_is_refused(tmp_path):
+    with pytest.raises(hold_bench.BenchError, match="missing"):
+        hold_bench.read_raw(tmp_path / "retention.raw")
+
+
+def test_held_pattern_passes():
+    vvss, supply, array_ua, least_mv, weak = hold_bench.retention_figures(retention_point())
+    assert (vvss, supply) == (0.3, 1.2)
+    assert array_ua == pytest.approx(2.1e-3)
+    assert least_mv == pytest.approx(900)
+    assert weak == []
+
+
+def test_flipped_and_metastable_cells_are_caught():
+    # Cell 3,5 flipped, cell 7,1 at the metastable point: both are under half the cell supply.
+    point = retention_point()
+    high, low = gen_hold_snm.storage_nodes(3, 5)
+    point[f"v({high})"], point[f"v({low})"] = 0.3, 1.2
+    high, low = gen_hold_snm.storage_nodes(7, 1)
+    point[f"v({high})"] = point[f"v({low})"] = 0.55
+    vvss, supply, array_ua, least_mv, weak = hold_bench.retention_figures(point)
+    assert weak == ["xc3_5", "xc7_1"]
+    assert least_mv == pytest.approx(-900)
+
+
+def test_missing_node_is_refused():
+    point = retention_point()
+    del point["v(xc0_0.q)"]
+    with pytest.raises(hold_bench.BenchError, match="xc0_0.q"):
+        hold_bench.retention_figures(point)
+
+
+def test_array_deck_sets_every_cell_and_is_current():
+    gen_hold_snm.check_pattern()
+    text = gen_hold_snm.deck()
+    with open(os.path.join(ROOT, "benches", "hold_snm.sp")) as handle:
+        assert handle.read() == text
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert len(nodesets) == 1 + gen_hold_snm.WORDS * gen_hold_snm.BITS
+    assert ".nodeset v(xc0_0.qb)=0.3" in nodesets
+
+
+def test_array_deck_includes_the_run_files():
+    lines = hold_bench.array_deck("/run/header.spice", "/run/cells.spice").splitlines()
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    assert f".include {ROOT}/spice/cam_cell.sp" in lines
+
+
+def test_halves_seed_goes_ahead_of_the_header():
+    lines = hold_bench.halves_deck("/run/header.spice", "/run/cells.spice", "7", 0.3, 1.2).splitlines()
+    assert lines[1] == f".option seed={7 + hold_bench.SEED_OFFSET}"
+    assert lines[2] == ".include /run/header.spice"
+    assert "dc vsweep 0.25 1.25 0.025" in lines
+    nominal = hold_bench.halves_deck("/run/header.spice", "/run/cells.spice", "", 0.3, 1.2)
+    assert "seed" not in nominal
+
+
+def run_bench(folder, path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PATH=path,
+                       SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_SEED="1")
+    return subprocess.run([sys.executable, "-m", "measure.hold_bench"], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_bench_fails_when_ngspice_fails(tmp_path):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'Error: unknown subckt: cam_half'\nexit 1\n")
+    fake.chmod(0o755)
+    result = run_bench(tmp_path, f"{tools}:{os.environ['PATH']}")
+    assert result.returncode != 0
+    assert "ERROR" in result.stdout
+    assert "hold_snm_mv" not in result.stdout
+
+
+def test_bench_fails_without_its_run_folder():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "measure.hold_bench"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr

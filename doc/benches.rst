@@ -1,0 +1,76 @@
+Testbenches
+===========
+
+Every bench is an ngspice deck in benches/. The project's sign-off tool runs it at each corner that its rows name,
+with the kit's models, the corner's supply and temperature, and the schematic of every leaf block. The decks of
+the whole macro are typed out by benches/gen_benches.py, which also writes the checks that their post script
+reads (benches/NAME.checks.json). The deck of row_search is typed out by benches/gen_row_search.py and the decks of
+hold_snm by benches/gen_hold_snm.py.
+
+Host and loads
+--------------
+
+The whole-macro decks drive every input from a PWL source with 100 ps edges through a kit buffer
+(sg13g2_buf_2, sg13g2_buf_8 for the clock) on a host supply of its own, so the macro's supply current is its
+own. An input for a cycle changes 1 ns after the previous rising edge, as a host register's output would. Every
+output drives a kit inverter and 10 fF of wire. The clock runs at 50 MHz, with its first rising edge at 2 ns.
+
+Each whole-macro deck starts from an operating point that holds a stored pattern. The pattern is set with an
+``.ic`` on the high node of every cell, at vdd, in a transient without ``uic``. We tried ``.nodeset`` first, but
+ngspice drops it once it falls back to gmin stepping, and the symmetric cells then sit at their metastable point
+(both nodes near 0.9 V and vvss near 0.6 V at tt). The high node's own level is vdd, so holding it there changes
+nothing in the operating point, and the low node is left free to settle at vvss. The deck fails with an ERROR line
+when any cell's nodes lie closer than half the cell supply at the start.
+
+The whole-macro decks run at ngspice's default reltol of 1e-3 rather than the 1e-4 that the configuration sets
+for the block benches. In a 100 ns trial of the wake deck at tt this took the active cycles from about 280 to
+about 135 accepted timepoints a cycle and halved the CPU time. Their figures are logic levels, times of a
+nanosecond or more and averages of supply current.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - macro
+     - From retention with an old pattern: release 1 ns after the first rising edge, 16 writes of a new pattern,
+       then for each word a single-bit-miss search followed by an exact search (32 searches back to back), then
+       16 reads. Every flag, rdata bit and ready is checked twice in every cycle, also in write and read cycles.
+     - errors, search_power_uw (over the 32 search cycles), op_split_v, timepoints
+   * - wake
+     - Retention with the clock running for three cycles, release 1 ns after a rising edge with a search held from
+       the release, then 16 reads.
+     - retention_ua (two retention cycles), errors (flags and rdata before and after the search, the search, the
+       reads), wake_ns (release to the last settling of any flag of the first search), separation_mv
+   * - wake_write
+     - As wake, but the operation held from the release is a write to word 5, so the reads check that it landed and
+       that no other word changed.
+     - errors
+   * - entry
+     - From active, pd rises 1 ns after a rising edge, the clock stops, and the run lasts 2 ms. A second, 2 ps
+       transient with pd held high gives the retention operating point.
+     - settle_error_pct (vvss at the end against that operating point), errors (cells that differ from the pattern
+       held before pd rose), settle_tau_us, entry_span_tau (the run fails under 5)
+   * - row_search
+     - One word row with its 16 search-line drivers, the load of 15 more rows on every search line, and the
+       matchline sense. Exact match, single-bit miss, exact match.
+     - sbm_delay_ns (search-line edge at 50% to the falling flag at 50%), row_errors
+   * - hold_snm
+     - A command bench (measure/hold_bench.py) of two ngspice runs in sequence. The first finds the retention
+       operating point of 256 cells with the footer and bitline precharge. The second sweeps the butterfly and
+       N-curve of two cell halves with their sources at the vvss found. The halves draw their own mismatch.
+       Splitting the runs keeps the sweeps from solving the whole array at every point.
+     - hold_snm_mv, hold_svnm_mv, hold_sinm_ua, retention_vvss_v
+   * - read_snm
+     - Two cell halves with the word line on and the bitlines at vdd, their sources on a vvss fed through the real
+       footer that carries a whole word's read current.
+     - read_snm_mv, read_svnm_mv, read_sinm_ua
+
+Separation from the separatrix is taken as the distance of the point (q, qb) from the diagonal q = qb, on the
+stored side. The diagonal is the separatrix of a symmetric cell, and the whole-macro benches run without
+mismatch.
