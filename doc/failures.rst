@@ -11,3 +11,44 @@ The array level then had 101 ports, and ngspice turned the node ``vdd`` on that 
 named ``{vdd}``, because a parameter of the same name exists. Instance lines of 97 nodes were read correctly in
 a small test, and lines of 102 were not. The array level was dropped, so the sixteen rows now sit directly in
 cam16x16, and every subcircuit keeps well under 90 ports.
+
+Whole-macro operating point at the metastable point
+---------------------------------------------------
+
+The first wake run at tt started with both nodes of every cell at 0.92 V and vvss at 0.60 V, although every storage
+node had a ``.nodeset`` from the stored pattern. The operating point of the whole macro does not converge at the
+first attempt, and ngspice drops the node sets once it falls back to gmin stepping, so the symmetric cells settle
+at their metastable point. The split check of the deck caught it. The whole-macro decks now put an ``.ic`` at vdd
+on the high node of every cell, in a transient without ``uic``. The high node sits at vdd in retention anyway, so
+the operating point is otherwise free and vvss comes out at the footer's own bias (0.280 V at tt).
+
+The hold_snm bench met the same fault in a scratch variant that set only the high nodes by ``.nodeset``: at ss and
+-20 C one mismatch sample fell back to gmin stepping and all 256 cells went metastable, and the bench failed it.
+Its operating point now sets both nodes of every cell and vvss, and 100 runs over every corner and both
+temperature ends converged without the fallback.
+
+Word select glitch at the end of a write
+----------------------------------------
+
+In the first sequencer, the input latches opened at the falling edge itself. The address could then start to
+change before the word-select gate had closed, and the transistor-level check showed a race that could pulse a
+wrong word line at the end of a write. The latches now open on the falling edge delayed by two kit delay cells,
+the same edge that starts the precharge, so the enables and the address are steady from before the rising edge
+until every pulse has closed.
+
+Footer switch too small for a whole-word read
+---------------------------------------------
+
+The plan sized the footer switch at about 35 um for a 20 mV rise of vvss in a whole-word read at ff. The cell as
+sized draws about 1.3 mA for a word at ff, 1.32 V and 85 C, which would lift vvss by about 28 mV through 35 um. The
+switch is now 48 um, which gives 19.8 mV (read_snm bench, schematic, ff).
+
+Search-line edge droops vvdd beyond its budget (open)
+-----------------------------------------------------
+
+The header was sized at 33 um for a vvdd droop under 60 mV in a search. In the row_search bench the search-line
+edge pulls vvdd down by 126 mV at ss and -20 C and by 189 mV at ff and 85 C, with 1 pF of decoupling in the
+header. Sixteen search-line drivers switch about 25 fF each within 0.2 ns, which the switch resistance and the
+decoupling cannot supply at 60 mV. Every row that the droop could move is met on the schematic (search delay,
+function at tt), so it is left open here. A larger switch costs retention current and a larger capacitor costs
+area, and the search-line driver's edge is the other lever.
