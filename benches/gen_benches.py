@@ -107,7 +107,7 @@ def clock(stop_after=None):
 
 
 def storage_nodes(word, bit):
-    base = f"xdut.xrow{word}.xbit{bit}"
+    base = f"xdut.xarray.xrow{word}.xbit{bit}"
     return f"{base}.q", f"{base}.qb"
 
 

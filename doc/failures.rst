@@ -7,10 +7,12 @@ Cell latches left unpowered by a long instance line
 ---------------------------------------------------
 
 The first whole-macro operating point put both storage nodes of every cell at about 50 mV, with vvss at 45 mV.
-The array level then had 101 ports, and ngspice turned the node ``vdd`` on that instance line into a new node
-named ``{vdd}``, because a parameter of the same name exists. Instance lines of 97 nodes were read correctly in
-a small test, and lines of 102 were not. The array level was dropped, so the sixteen rows now sit directly in
-cam16x16, and every subcircuit keeps well under 90 ports.
+The array level then had 101 ports with vdd near the end, and ngspice turned the node ``vdd`` on that instance
+line into a new node named ``{vdd}``, because a parameter of the same name exists. At first the array level was
+dropped. Small decks later showed that the length of the line does not matter: ngspice reads a word after the
+hundredth of an instance line as a parameter reference (vdd as the 99th port was read as a node, as the 100th
+it was not, with lines of 102 and 130 ports). The array level cam_array is back, with its supply and control
+ports first, so that vdd stands in the first words of every instance line.
 
 Whole-macro operating point at the metastable point
 ---------------------------------------------------

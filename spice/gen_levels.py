@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Types out the regular top level cam16x16.sp.
+"""Types out the regular levels: cam_array.sp (sixteen word rows) and cam16x16.sp (the whole macro).
 
-The sixteen rows sit directly in cam16x16. An array level between them would need 101 ports, and ngspice
-turns a node of an instance line that long into a parameter reference (vdd became the node {vdd}), which
-left every cell latch unpowered.
+ngspice reads a node that stands after the hundredth word of an instance line as a parameter reference when a
+parameter of that name exists, so vdd there became the node {vdd}. The array level has 103 ports, and its supply
+and control ports come first to keep every such name well inside the first hundred words.
 """
 from pathlib import Path
 
@@ -28,12 +28,24 @@ def wrap(words, width=100):
     return "\n".join(lines)
 
 
+def cam_array():
+    columns = f"{ports('bl', BITS)} {ports('blb', BITS)} {ports('sl', BITS)} {ports('slb', BITS)}"
+    array_ports = f"vdd vvdd vvss vss pre_b srch iso {ports('wl', WORDS)} {ports('match', WORDS)} {columns}"
+    text = ["* cam_array: sixteen word rows on shared bitlines and search lines", BANNER.rstrip(),
+            ".include cam_row.sp", "",
+            wrap(f".subckt cam_array {array_ports}"), ""]
+    text += [wrap(f"xrow{word} {columns} wl{word} pre_b srch iso match{word} vdd vvdd vvss vss cam_row")
+             for word in range(WORDS)]
+    text += ["", ".ends cam_array", ""]
+    return "\n".join(text)
+
+
 def cam16x16():
     top_ports = (f"clk pd search_en write_en read_en {ports('addr', 4)} {ports('key', BITS)} {ports('wdata', BITS)} "
                  f"{ports('match', WORDS)} {ports('rdata', BITS)} ready vdd vss")
     columns = f"{ports('bl', BITS)} {ports('blb', BITS)} {ports('sl', BITS)} {ports('slb', BITS)}"
     text = ["* cam16x16: the whole macro", BANNER.rstrip(),
-            ".include cam_row.sp", ".include cam_ctrl.sp", "",
+            ".include cam_array.sp", ".include cam_ctrl.sp", "",
             wrap(f".subckt cam16x16 {top_ports}"), "",
             "* sequencer, always on",
             wrap(f"xctrl clk pd search_en write_en read_en {ports('addr', 4)} gclk iso sleep wake pre_b srch wr sae "
@@ -42,8 +54,8 @@ def cam16x16():
             "xheader sleep vdd vvdd header",
             "xfooter wake vvss vss footer", "",
             "* array"]
-    text += [wrap(f"xrow{word} {columns} wl{word} pre_b srch iso match{word} vdd vvdd vvss vss cam_row")
-             for word in range(WORDS)]
+    text += [wrap(f"xarray vdd vvdd vvss vss pre_b srch iso {ports('wl', WORDS)} {ports('match', WORDS)} {columns} "
+                  "cam_array")]
     text += ["", "* word lines"]
     text += [f"xwl{word} ws{word} iso wl{word} vvdd vss wl_driver" for word in range(WORDS)]
     text += ["", "* columns"]
@@ -64,4 +76,5 @@ def cam16x16():
 
 
 if __name__ == "__main__":
+    (HERE / "cam_array.sp").write_text(cam_array())
     (HERE / "cam16x16.sp").write_text(cam16x16())
