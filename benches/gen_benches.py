@@ -311,7 +311,7 @@ def entry():
     entry_cycle = 2
     entry_time = edge(entry_cycle) + HOST_DELAY
     host.set(entry_time, pd=1)
-    stop_us = 2000.0
+    stop_us = 8000.0
 
     lines = header("cam16x16 entry bench: active into retention with the clock stopped, vvss against its operating point")
     lines += clock(stop_after=entry_cycle) + [""]
@@ -323,7 +323,7 @@ def entry():
     nodes = [q for word in range(WORDS) for bit in range(BITS) for q in storage_nodes(word, bit)]
     lines += saves([f"v({node})" for node in nodes])
     last = "length(v(xdut.vvss)) - 1"
-    lines += ["", ".control", f"tran 1n {stop_us:.0f}u 0 {stop_us / 200:.0f}u"]
+    lines += ["", ".control", f"tran 1n {stop_us:.0f}u 0 {stop_us / 400:.0f}u"]
     lines += split_check(old)
     lines += [f"let vvss_end = v(xdut.vvss)[{last}]",
               f"let vvss_start = v(xdut.vvss)[0]",

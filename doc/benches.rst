@@ -27,6 +27,11 @@ for the block benches. In a 100 ns trial of the wake deck at tt this took the ac
 about 135 accepted timepoints a cycle and halved the CPU time. Their figures are logic levels, times of a
 nanosecond or more and averages of supply current.
 
+Every deck runs with the KLU sparse solver (the ``klu`` option in the configuration). The ngspice build on
+this machine defaults to its older Sparse 1.3 solver, whose factorisation of the whole macro grew about twentyfold
+at the corners with fast PMOS (ff and sf). In an 8 ns start of the wake deck at sf, the same 467 iterations took
+142 s with Sparse 1.3 and 39 s with KLU.
+
 Benches
 -------
 
@@ -52,7 +57,7 @@ Benches
        that no other word changed.
      - errors
    * - entry
-     - From active, pd rises 1 ns after a rising edge, the clock stops, and the run lasts 2 ms. A second, 2 ps
+     - From active, pd rises 1 ns after a rising edge, the clock stops, and the run lasts 8 ms. A second, 2 ps
        transient with pd held high gives the retention operating point.
      - settle_error_pct (vvss at the end against that operating point), errors (cells that differ from the pattern
        held before pd rose), settle_tau_us, entry_span_tau (the run fails under 5)

@@ -41,8 +41,9 @@ First review
      - The retention operating point of a symmetric cell can be its metastable point, which lifts vvss and the
        retention current far above their limits.
      - Serious
-     - Every storage node gets a .nodeset from the stored pattern, and each whole-macro bench fails when any cell's
-       nodes lie closer than half the cell supply at the start.
+     - The whole-macro decks hold the high node of every cell at vdd with an .ic, because ngspice drops a .nodeset
+       once it falls back to gmin stepping. The hold_snm operating point sets both nodes of every cell and vvss.
+       Each bench fails when any cell's nodes lie closer than half the cell supply at the start.
      - macro, wake, wake_write, entry and hold_snm benches (the run fails on an ERROR line)
    * - 5
      - Flag and rdata latches on vvdd power up at random during wake-up and fight their clamps, then show false hits.
@@ -63,7 +64,7 @@ First review
    * - 8
      - The entry bench cannot settle in minutes with the clock running, since only array leakage charges vvss.
      - Serious
-     - The clock stops after entry, the time step grows, and the run lasts 2 ms. The bench fails when that is less
+     - The clock stops after entry, the time step grows, and the run lasts 8 ms. The bench fails when that is less
        than five time constants of vvss.
      - entry bench at every corner (bias_startup row)
    * - 9

@@ -54,3 +54,21 @@ header. Sixteen search-line drivers switch about 25 fF each within 0.2 ns, which
 decoupling cannot supply at 60 mV. Every row that the droop could move is met on the schematic (search delay,
 function at tt), so it is left open here. A larger switch costs retention current and a larger capacitor costs
 area, and the search-line driver's edge is the other lever.
+
+Entry run too short at ss
+-------------------------
+
+The entry bench first ran for 2 ms after pd rose. At ss and -20 C the array's leakage is so small that vvss
+took 789 us to cover 63 % of its rise, so the run ended after 2.5 time constants and the bench failed its own
+rule of five. The run now lasts 8 ms, which gives 9.4 time constants at ss (signoff sim, entry, ss, schematic),
+and the clock stays stopped, so the time step grows and the longer run costs little.
+
+Whole-macro runs timed out at ff and sf
+---------------------------------------
+
+In the first full sign-off run, the macro bench at ff and sf did not finish within its 100 minutes, and the wake
+and wake_write benches at ff and sf not within their 30, while tt, ss and fs finished in about 39 minutes for
+the macro. The time went into the sparse solver, not into the devices. In an 8 ns start of the wake deck the
+matrix factorisation took 2.7 s at tt and 53 s at sf for the same number of iterations. ngspice here defaults to
+Sparse 1.3, whose pivot order fills in badly on the whole macro at those corners. Every deck now selects KLU,
+which took the same start at sf from 142 s to 39 s.
