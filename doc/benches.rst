@@ -79,3 +79,23 @@ Benches
 Separation from the separatrix is taken as the distance of the point (q, qb) from the diagonal q = qb, on the
 stored side. The diagonal is the separatrix of a symmetric cell, and the whole-macro benches run without
 mismatch.
+
+Run time
+--------
+
+The macro bench at tt took 22.6 minutes of CPU time for 9,629 accepted timepoints (``signoff sim`` of the macro
+bench at tt on commit 71df586, one ngspice thread, beside a CI run on the same 8 cores). That is about 0.14 s per
+timepoint for the roughly 4,300 transistors of our own blocks and the 59 standard cells of the sequencer, over 65
+clock cycles at about 150 timepoints a cycle. The other corners took 25 to 27 minutes of wall time in the same CI
+run, with 9,066 (fs) to 9,674 (ff) timepoints. The plan expected about 25 minutes, and the bench's allowance in
+the configuration is 100 minutes.
+
+The whole ``.ci/run`` on a fresh clone of commit 71df586, with an empty HOME and a read-only copy of the shared
+documents beside it, took 35 minutes of wall time on 8 cores (225 minutes of CPU). Its ``signoff run`` took 2,088
+s, and it ended SIGNOFF OPEN. The plan expected about 40 minutes. The five macro runs set the length, because they
+start together and each holds one core for about 26 minutes, while the 400 hold samples, the 200 read samples and
+the wake, wake_write and entry runs share the other cores.
+
+Before the decks selected KLU, the first full sign-off run stopped the macro bench at ff and sf after its 100
+minutes, and the wake and wake_write benches at ff and sf after their 30 (see the design failures). The macro at
+tt then took 39 minutes of wall time.

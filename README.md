@@ -31,10 +31,51 @@ lifted by a diode-connected footer, and it wakes to a correct search well within
 ## Results
 
 Only `signoff run` on each configuration in signoff/ signs the design off, and only its last line SIGNOFF PASS
-means signed off. Until the rows of signoff/pending are closed, its verdict is SIGNOFF OPEN. The table below is
-filled in from the runs it names.
+means signed off. Until the rows of signoff/pending are closed, its verdict is SIGNOFF OPEN.
 
-RESULTS_TABLE
+All figures below come from the `signoff run` inside one `.ci/run` on a fresh clone of commit 71df586
+(2026-12-24), which ended SIGNOFF OPEN. Every figure is from the schematic: each leaf block as a hand-written
+transistor netlist, the sequencer as the kit's standard cells, with estimated wire loads and no layout extracted.
+Nothing comes from the model yet.
+
+| Row | Limit | Worst figure | Where | From |
+|---|---|---|---|---|
+| function_tt | no wrong flag or bit, typical | 0 | tt | schematic |
+| function | no wrong flag or bit, every corner | 0 | all five corners | schematic |
+| search_delay | at most 3.0 ns, extracted row, worst corner | 1.185 ns | ss, -20 C | schematic, the row is not drawn yet |
+| search_delay_stretch | at most 2.0 ns (stretch) | 1.185 ns | ss, -20 C | schematic, the row is not drawn yet |
+| hold_snm | at least 90 mV, worst of 40 samples at the retention bias | 253.9 mV | sf, 85 C | schematic |
+| hold_snm_worst256 | at least 70 mV, mean less 3 sigma of 40 samples (stretch) | 248.2 mV | sf, 85 C | schematic |
+| read_snm | at least 80 mV, worst of 40 samples at 1.08 V | 149.0 mV | ff | schematic |
+| retention_current | at most 1.5 uA, ff and 85 C | 0.805 uA | ff | schematic |
+| wake | at most 40 ns from release to the first correct search | 20.6 ns | ss | schematic |
+| wake_errors | no wrong flag or bit after wake-up | 0 | all five corners | schematic |
+| wake_separatrix | at least 0 mV from the separatrix | 525.5 mV | sf | schematic |
+| search_power | at most 300 uW at 1.2 V and 50 MHz | 140.3 uW | tt | schematic |
+| bias_startup | vvss within 10 % of its operating point after entry | 0.077 % | ss | schematic |
+| model_agreement | model delay within 15 % of the transistors | not built yet | | |
+| logic_bench | no failure in the sequencer bench | not built yet | | |
+| logic_reset | no unknown output after reset | not built yet | | |
+| flow_violations | no routing or DRC violation | not built yet | | |
+| flow_slack_slow | no negative slack, slow corner | not built yet | | |
+| flow_slack_fast | no negative slack, fast corner | not built yet | | |
+| wake_first_write (own) | a write as the first operation after release leaves all 16 words right | 0 errors | all five corners | schematic |
+| entry_retained (own) | no cell flipped by entry into retention | 0 errors | all five corners | schematic |
+
+The cell margins behind the two SNM rows, smallest lobe or smallest zero over every sample of the same run:
+
+| Margin | Hold, at the retention bias | Read, at 1.08 V |
+|---|---|---|
+| SNM | 253.9 mV (sf, 85 C) | 149.0 mV (ff) |
+| SVNM | 342.1 mV (fs, 85 C) | 318.6 mV (fs) |
+| SINM | 7.8 uA (ss, -20 C) | 74.1 uA (fs) |
+
+The retention bias, vvss, spans 0.249 V (fs, -20 C) to 0.403 V (sf, 85 C) over the 400 hold samples. The
+retention current at ss and -20 C comes out at -0.15 nA. The array alone leaks 0.3 nA there (hold_snm bench),
+which is below what a two-cycle average of the supply current can resolve with the clock running.
+
+The drawn and extracted word row, the real-number model, the sequencer's own benches and flow, and the planted
+faults are not built yet. signoff/pending lists them, each with its reason.
 
 ## Using the macro
 
@@ -76,4 +117,4 @@ and every part not yet built, each with its reason.
 | measure/ | Python measurement code that the benches' post scripts run |
 | tests/ | tests of the measurement code |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures and the datasheet |
+| doc/ | design review, design failures and the testbenches, with their run times |
