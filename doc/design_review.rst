@@ -46,7 +46,7 @@ First review
        retention current far above their limits.
      - Serious
      - The whole-macro decks hold the high node of every cell at vdd with an .ic, because ngspice drops a .nodeset
-       once it falls back to gmin stepping. The hold_snm operating point sets both nodes of every cell and vvss.
+       once it falls back to gmin stepping. The hold_snm operating point sets the low node of every cell and vvss.
        Each bench fails when any cell's nodes lie closer than half the cell supply at the start.
      - macro, wake, wake_write, entry and hold_snm benches (the run fails on an ERROR line): every run started
        with the stored pattern, and the wake run kept every cell at least 525 mV from the separatrix

@@ -26,8 +26,9 @@ the operating point is otherwise free and vvss comes out at the footer's own bia
 
 The hold_snm bench met the same fault in a scratch variant that set only the high nodes by ``.nodeset``: at ss and
 -20 C one mismatch sample fell back to gmin stepping and all 256 cells went metastable, and the bench failed it.
-Its operating point now sets both nodes of every cell and vvss, and 100 runs over every corner and both
-temperature ends converged without the fallback.
+Its operating point now sets the low node of every cell and vvss by ``.nodeset``. A low node near vvss keeps
+its partner's pull-down off, so the high node comes up by itself. In the CI run of commit 71df586, none of the
+400 retention operating points (every corner, both temperature ends, 40 samples) fell back to gmin stepping.
 
 Word select glitch at the end of a write
 ----------------------------------------
