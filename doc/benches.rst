@@ -18,18 +18,18 @@ output drives a kit inverter and 10 fF of wire. The clock runs at 50 MHz, with i
 Each whole-macro deck starts from an operating point that holds a stored pattern. The pattern is set with an
 ``.ic`` on the high node of every cell, at vdd, in a transient without ``uic``. We tried ``.nodeset`` first, but
 ngspice drops it once it falls back to gmin stepping, and the symmetric cells then sit at their metastable point
-(both nodes near 0.9 V and vvss near 0.6 V at tt). The high node's own level is vdd, so holding it there changes
+(both nodes near 0.9 V and vvss near 0.6 V in the first wake run at tt, schematic). The high node's own level is vdd, so holding it there changes
 nothing in the operating point, and the low node is left free to settle at vvss. The deck fails with an ERROR line
 when any cell's nodes lie closer than half the cell supply at the start.
 
 The whole-macro decks run at ngspice's default reltol of 1e-3 rather than the 1e-4 that the configuration sets
-for the block benches. In a 100 ns trial of the wake deck at tt this took the active cycles from about 280 to
+for the block benches. In a 100 ns trial of the wake deck at tt, run outside CI on the schematic, this took the active cycles from about 280 to
 about 135 accepted timepoints a cycle and halved the CPU time. Their figures are logic levels, times of a
 nanosecond or more and averages of supply current.
 
 Every deck runs with the KLU sparse solver (the ``klu`` option in the configuration). The ngspice build on
 this machine defaults to its older Sparse 1.3 solver, whose factorisation of the whole macro grew about twentyfold
-at the corners with fast PMOS (ff and sf). In an 8 ns start of the wake deck at sf, the same 467 iterations took
+at the corners with fast PMOS (ff and sf). In an 8 ns start of the wake deck at sf, run outside CI on the schematic, the same 467 iterations took
 142 s with Sparse 1.3 and 39 s with KLU.
 
 Benches

@@ -6,7 +6,7 @@ Each note gives what failed, why, and what changed. They are in the order in whi
 Cell latches left unpowered by a long instance line
 ---------------------------------------------------
 
-The first whole-macro operating point put both storage nodes of every cell at about 50 mV, with vvss at 45 mV.
+The first whole-macro operating point (wake deck, tt, schematic) put both storage nodes of every cell at about 50 mV, with vvss at 45 mV.
 The array level then had 101 ports with vdd near the end, and ngspice turned the node ``vdd`` on that instance
 line into a new node named ``{vdd}``, because a parameter of the same name exists. At first the array level was
 dropped. Small decks later showed that the length of the line does not matter: ngspice reads a word after the
@@ -22,7 +22,8 @@ node had a ``.nodeset`` from the stored pattern. The operating point of the whol
 first attempt, and ngspice drops the node sets once it falls back to gmin stepping, so the symmetric cells settle
 at their metastable point. The split check of the deck caught it. The whole-macro decks now put an ``.ic`` at vdd
 on the high node of every cell, in a transient without ``uic``. The high node sits at vdd in retention anyway, so
-the operating point is otherwise free and vvss comes out at the footer's own bias (0.280 V at tt).
+the operating point is otherwise free and vvss comes out at the footer's own bias (0.280 V at tt, entry bench
+of the CI run of commit 71df586, schematic).
 
 The hold_snm bench met the same fault in a scratch variant that set only the high nodes by ``.nodeset``: at ss and
 -20 C one mismatch sample fell back to gmin stepping and all 256 cells went metastable, and the bench failed it.
@@ -42,16 +43,17 @@ until every pulse has closed.
 Footer switch too small for a whole-word read
 ---------------------------------------------
 
-The plan sized the footer switch at about 35 um for a 20 mV rise of vvss in a whole-word read at ff. The cell as
-sized draws about 1.3 mA for a word at ff, 1.32 V and 85 C, which would lift vvss by about 28 mV through 35 um. The
-switch is now 48 um, which gives 19.8 mV (read_snm bench, schematic, ff).
+The plan sized the footer switch at about 35 um for a 20 mV rise of vvss in a whole-word read at ff, from a
+word current of about 1.15 mA. The cell as sized was expected to draw more than that at ff, 1.32 V and 85 C, so
+the switch was widened to 48 um. No recorded run compares it with a 35 um switch. In the read_snm bench of the CI run of commit 71df586 (schematic, ff at 1.08 V), a word's
+read current of 0.87 mA lifts vvss by 15.8 mV, with a peak of 18.9 mV.
 
 Search-line edge droops vvdd beyond its budget (open)
 -----------------------------------------------------
 
-The header was sized at 33 um for a vvdd droop under 60 mV in a search. In the row_search bench the search-line
-edge pulls vvdd down by 126 mV at ss and -20 C and by 189 mV at ff and 85 C, with 1 pF of decoupling in the
-header. Sixteen search-line drivers switch about 25 fF each within 0.2 ns, which the switch resistance and the
+The header was sized at 33 um for a vvdd droop under 60 mV in a search. The search-line edge pulls vvdd down by
+113 mV at ss and -20 C and by 161 mV at ff and 85 C, with 1 pF of decoupling in the header (the row_search decks
+of the CI run of commit 71df586, run again outside CI with a minimum of vvdd measured, schematic). Sixteen search-line drivers switch about 25 fF each within 0.2 ns, which the switch resistance and the
 decoupling cannot supply at 60 mV. Every row that the droop could move is met on the schematic (search delay,
 function at tt), so it is left open here. A larger switch costs retention current and a larger capacitor costs
 area, and the search-line driver's edge is the other lever.
@@ -61,15 +63,16 @@ Entry run too short at ss
 
 The entry bench first ran for 2 ms after pd rose. At ss and -20 C the array's leakage is so small that vvss
 took 789 us to cover 63 % of its rise, so the run ended after 2.5 time constants and the bench failed its own
-rule of five. The run now lasts 8 ms, which gives 9.4 time constants at ss (signoff sim, entry, ss, schematic),
+rule of five (full sign-off run of commit cdc67dd, schematic). The run now lasts 8 ms, which gives 9.4 time
+constants at ss (CI run of commit 71df586, schematic),
 and the clock stays stopped, so the time step grows and the longer run costs little.
 
 Whole-macro runs timed out at ff and sf
 ---------------------------------------
 
-In the first full sign-off run, the macro bench at ff and sf did not finish within its 100 minutes, and the wake
+In the first full sign-off run (commit cdc67dd, schematic), the macro bench at ff and sf did not finish within its 100 minutes, and the wake
 and wake_write benches at ff and sf not within their 30, while tt, ss and fs finished in about 39 minutes for
-the macro. The time went into the sparse solver, not into the devices. In an 8 ns start of the wake deck the
+the macro. The time went into the sparse solver, not into the devices. In an 8 ns start of the wake deck, run outside CI on the schematic, the
 matrix factorisation took 2.7 s at tt and 53 s at sf for the same number of iterations. ngspice here defaults to
 Sparse 1.3, whose pivot order fills in badly on the whole macro at those corners. Every deck now selects KLU,
 which took the same start at sf from 142 s to 39 s.
