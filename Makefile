@@ -17,7 +17,7 @@ levels:
 
 benches:
 	$(PYTHON) benches/gen_benches.py
-	$(PYTHON) benches/gen_row_search.py
+	$(PYTHON) benches/gen_row_benches.py
 	$(PYTHON) benches/gen_hold_snm.py
 
 # the committed generated files must equal a fresh build

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from benches.gen_hold_snm import BITS, WORDS, check_pattern, storage_nodes
+from benches.gen_hold_snm import BITS, ROWS, check_pattern, storage_nodes
 from measure.snm import SweepError
 from measure.snm_post import figures as margin_figures
 
@@ -151,7 +151,7 @@ def retention_figures(point):
     supply = voltage(point, "vdda")
     array_ua = -1e6 * current(point, "vdda")
     splits = {}
-    for word in range(WORDS):
+    for word in range(ROWS):
         for bit in range(BITS):
             high, low = storage_nodes(word, bit)
             splits[f"xc{word}_{bit}"] = voltage(point, high) - voltage(point, low)

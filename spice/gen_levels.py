@@ -31,11 +31,21 @@ def wrap(words, width=100):
 def cam_array():
     columns = f"{ports('bl', BITS)} {ports('blb', BITS)} {ports('sl', BITS)} {ports('slb', BITS)}"
     array_ports = f"vdd vvdd vvss vss pre_b srch iso {ports('wl', WORDS)} {ports('match', WORDS)} {columns}"
-    text = ["* cam_array: sixteen word rows on shared bitlines and search lines", BANNER.rstrip(),
-            ".include cam_row.sp", "",
+    text = ["* cam_array: sixteen word rows on shared bitlines and search lines, and the replica row",
+            BANNER.rstrip(), ".include cam_row.sp", ".include ml_strobe.sp", "",
             wrap(f".subckt cam_array {array_ports}"), ""]
-    text += [wrap(f"xrow{word} {columns} wl{word} pre_b srch iso match{word} vdd vvdd vvss vss cam_row")
+    text += [wrap(f"xrow{word} {columns} wl{word} pre_b strobe iso match{word} ml{word} vdd vvdd vvss vss cam_row")
              for word in range(WORDS)]
+    last = BITS - 1
+    replica_columns = " ".join(["vdd"] * (2 * BITS) + ["vss"] * last + ["rsl"] + ["vss"] * last + ["rsl"])
+    text += ["", "* replica row",
+             f"* Never written and never read: word line low, bitlines at vdd. Both search lines of bit {last} are",
+             "* on rsl, so exactly one compare pair opens in every search whatever the cell holds. Its own flag",
+             "* latch never opens.",
+             wrap(f"xreplica {replica_columns} vss pre_b vss iso rmatch rml vdd vvdd vvss vss cam_row"),
+             "xstrobe srch iso rsl rml strobe vvdd vss ml_strobe", "",
+             "* estimated wire load: the strobe along seventeen rows, about 50 um at 0.2 fF/um",
+             "xw_strobe strobe vss cparasitic c=10f"]
     text += ["", ".ends cam_array", ""]
     return "\n".join(text)
 
@@ -51,7 +61,7 @@ def cam16x16():
             wrap(f"xctrl clk pd search_en write_en read_en {ports('addr', 4)} gclk iso sleep wake pre_b srch wr sae "
                  f"{ports('ws', WORDS)} ready vdd vss cam_ctrl"), "",
             "* retention switches",
-            "xheader sleep vdd vvdd header",
+            "xheader sleep vdd vvdd vss header",
             "xfooter wake vvss vss footer", "",
             "* array"]
     text += [wrap(f"xarray vdd vvdd vvss vss pre_b srch iso {ports('wl', WORDS)} {ports('match', WORDS)} {columns} "

@@ -1,17 +1,27 @@
 * header: periphery supply switch with vvdd decoupling
-.subckt header sleep vdd vvdd
+.subckt header sleep vdd vvdd vss
 
-* switch, six repeated 5.5 um devices
-xsw0 vvdd sleep vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=5  $ 33 um in all: off-current 0.14 uA at ff and 85 C with vvdd collapsed
-xsw1 vvdd sleep vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=5
-xsw2 vvdd sleep vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=5
-xsw3 vvdd sleep vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=5
-xsw4 vvdd sleep vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=5
-xsw5 vvdd sleep vdd vdd sg13_lv_pmos w=5.5u l=0.13u ng=5
+* switch, six repeated 15 um devices
+xsw0 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15  $ 90 um in all: off-current about 0.4 uA at ff and 85 C with vvdd collapsed
+xsw1 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15
+xsw2 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15
+xsw3 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15
+xsw4 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15
+xsw5 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15
 
 * decoupling
-* Placed from vvdd to vdd, because the cell has no vss pin. vdd is the stiff rail, so it
-* decouples a search just as well, and the header empties it on wake-up at the same cost
-* in charge as a cap to ground.
-xdecap vdd vvdd cap_cmim w=26u l=26u  $ 1 pF: wake-up stays near 1 ns, and a larger cap buys little droop against the switch resistance
+* The search-line edge draws about 0.4 pC from vvdd within 50 ps at ff, faster than the switch can
+* follow, so the charge must come from local decoupling. Gate capacitance on vvdd to vss packs ten
+* times the MIM's capacitance into the area, and collapses with vvdd in retention, so it leaks nothing there.
+xdecap0 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8  $ ten of 0.63 pF, 6.3 pF in all: 47 mV of droop at ff. 1 um long for a low channel resistance at the edge
+xdecap1 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
+xdecap2 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
+xdecap3 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
+xdecap4 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
+xdecap5 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
+xdecap6 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
+xdecap7 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
+xdecap8 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
+xdecap9 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
+xmim vdd vvdd cap_cmim w=26u l=26u  $ 1 pF from vdd, kept: it holds vvdd over the slower part of the edge
 .ends header

@@ -230,7 +230,7 @@ def write_raw(path, point):
 
 def retention_point(vvss=0.3, supply=1.2):
     point = {"v(vdda)": supply, "v(vvss)": vvss, "i(vdda)": -2.1e-9}
-    for word in range(gen_hold_snm.WORDS):
+    for word in range(gen_hold_snm.ROWS):
         for bit in range(gen_hold_snm.BITS):
             high, low = gen_hold_snm.storage_nodes(word, bit)
             point[f"v({high})"] = supply
@@ -287,7 +287,7 @@ def test_array_deck_sets_every_cell_and_is_current():
     with open(os.path.join(ROOT, "benches", "hold_snm.sp")) as handle:
         assert handle.read() == text
     nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
-    assert len(nodesets) == 1 + gen_hold_snm.WORDS * gen_hold_snm.BITS
+    assert len(nodesets) == 1 + gen_hold_snm.ROWS * gen_hold_snm.BITS
     assert ".nodeset v(xc0_0.qb)=0.3" in nodesets
 
 
