@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlist levels benches generated test signoff pending check
 
-all: netlist levels benches
+all: netlist levels benches layout
 
 # sequencer netlist from the RTL, on the kit's standard cells
 netlist:
@@ -35,3 +35,34 @@ pending:
 
 check: generated test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
+
+# drawn word row
+KLAYOUT ?= klayout
+KLAYOUT_TECH = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-png
+
+layout:
+	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/cam_row.py
+
+layout-png: layout
+	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot_row.py
+
+# crossings of the specification's ranges, outside CI
+CROSSING_CORNERS := ss ff_low ff_wcs ss_bcs
+CROSSING_BENCHES := row_search strobe flag_glitch hold_snm read_snm wake_write
+
+.PHONY: crossings
+
+# One run at a time on one thread. Each run has its own --out folder, because the default folder is emptied by
+# every run of the bench.
+crossings: layout
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench.$$corner \
+	      > build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
+	    cat build/crossings/$$bench.$$corner.txt; \
+	  done; \
+	done; \
+	exit $$status

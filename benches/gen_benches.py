@@ -111,7 +111,7 @@ def storage_nodes(word, bit):
     """Word WORDS is the replica row, whose cells are never written but hold a state all the same."""
     row = "xreplica" if word == WORDS else f"xrow{word}"
     base = f"xdut.xarray.{row}.xbit{bit}"
-    return f"{base}.q", f"{base}.qb"
+    return f"{base}_q", f"{base}_qb"
 
 
 def held_pattern(stored):

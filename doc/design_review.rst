@@ -131,3 +131,119 @@ Second reading
      - The entry bench compares all 256 cells with the pattern held before pd rose. The pattern has both values in
        every column.
      - entry bench (entry_retained row): no cell flipped at any corner
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then read at ss and -20 C (the row_search deck with the flag, the ML, vvdd and the sense
+output saved), and the plan was revised and worked through again by hand, first with the strobe as planned and
+then with the replica as a seventeenth word row. The cases are numbered on from the ones above. Results are from
+the runs named in each row: ``signoff sim`` runs outside CI on the extracted row (``signoff/cam_row.toml`` and
+``signoff/cam16x16.toml`` with the drawn row's layout key) unless the row says schematic, and the CI run recorded
+in the testbench notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result so far
+   * - 16
+     - A row that misses in two searches in a row shows a hit. The sense output was cleared at every search while
+       the flag latch was open, so every missing row pulsed its flag toward a hit in every search.
+     - Serious
+     - The flag latches of all 16 rows are opened by one strobe from a replica matchline (spice/ml_strobe.sp and a
+       seventeenth cam_row), after the slowest single-bit miss has crossed. The sense inverter of each row is
+       clocked by the strobe and feeds the latch, so a flag changes at most once in a search.
+     - flag_glitch bench, miss after miss, match after match, miss after match, match after miss and a miss right
+       after an iso pulse (flag_glitches row): 0 at tt on the extracted row
+   * - 17
+     - vvdd droops 113 mV (ss) to 161 mV (ff) at the search-line edge, against 60 mV.
+     - Minor
+     - The header switch is 90 um, and 6.3 pF of NMOS gate capacitance from vvdd to vss holds vvdd over the edge,
+       because the switch alone cannot follow a 50 ps edge (three attempts in the design failures).
+     - row_search prints vvdd_droop_mv at every corner and both temperature ends (own row vvdd_droop, at most
+       60 mV): 37 mV at ss and 49 mV at ff with wcs passives (crossings runs)
+   * - 18
+     - A strobe taken from a sense output with hold and reset is still high at the next rising edge (or set by
+       iso), and opens every latch while the rows' sense outputs are cleared.
+     - Serious
+     - The strobe comes from an unclocked copy of the sense inverter on the replica matchline, with no hold and no
+       reset, ANDed with the search pulse. The replica matchline is precharged with the others, so the strobe is
+       low from every rising edge until the replica discharges.
+     - flag_glitch bench, a search right after an iso pulse: no glitch at tt. The planted fault that ties the
+       strobe gate's replica input high (strobe_without_replica) must fail strobe_margin.
+   * - 19
+     - With only cam_row drawn, the extracted row would be timed against a schematic replica with an early search
+       line.
+     - Serious
+     - The replica is a second instance of the drawn cam_row, so the benches simulate its extraction too. Its
+       search line comes from a copy of sl_driver's output stage with the load of a real column. Only the added
+       capacitance and the strobe stage are schematic.
+     - strobe bench on two extracted rows (strobe_margin row): 360 ps at ss, mean less 3 sigma of 20 samples
+   * - 20
+     - A model that integrates one ML and flags at its own crossing is 21 to 30% off the strobed transistors.
+     - Serious
+     - The model will integrate the replica too, and flag at the later of the row's crossing and the strobe.
+     - Not built yet: the model and its model_agreement row are in the pending list.
+   * - 21
+     - 20 transient samples a corner test 20 of 512 compare pairs, so a margin of 3 sigma passes most of the time
+       while half the macros have a pair slower than their replica.
+     - Serious
+     - strobe_margin is a statistic, mean less 3 sigma of 20 samples, with the miss on bit 15, the cell farthest
+       from the sense.
+     - strobe_margin row at every corner (cam_row configuration)
+   * - 22
+     - The CI plan undercounted its core-minutes, and a precharge-delay fault on the function row would rerun five
+       whole-macro runs.
+     - Serious
+     - Every fault is aimed at a short bench: the layout fault at LVS, the strobe fault at strobe_margin, and the
+       precharge-delay fault will be aimed at the sequencer's self-checking bench.
+     - CI wall time recorded in the testbench notes
+   * - 23
+     - Doubling the 33 um header still leaves about 81 mV at ff, and 90 um exceeds the first header budget.
+     - Minor
+     - The header budget is 0.40 uA. The switch is 90 um and the decoupling carries the edge.
+     - wake bench at ff (retention_current row): 1.02 uA on the schematic, before extraction
+   * - 24
+     - Under a planted layout fault, signoff reaches only labelled nets, while the benches set and probe the
+       storage nodes by name.
+     - Minor
+     - The storage nodes of every cell are labelled in the top cell of the drawn row (xbit3.q and xbit3.qb, which
+       come out as xbit3_q and xbit3_qb in the extracted netlist), and the layout fault is aimed at LVS.
+     - fault layout_missing_contact in the cam_row configuration
+   * - 25
+     - The strobe adds 0.3 to 0.6 ns to the single-bit-miss delay and eats into the 2.0 ns stretch.
+     - Minor
+     - Accepted: flags that change once are worth it. The delay with and without the strobe is recorded in the
+       testbench notes.
+     - row_search at ss on the extracted row: 1.95 ns with the strobe (search_delay_stretch, printed)
+   * - 26
+     - The replica's cells are never written, so an operating point leaves them balanced: tens of microamperes in
+       retention and a replica matchline that barely discharges.
+     - Serious
+     - Every bench gives the replica's cells a stored state by .ic (0x36c9) and its split check covers them. The
+       hold_snm operating point holds the replica's 16 cells on vvss beside the 256 of the array.
+     - macro, wake, wake_write, entry, hold_snm, row_search, flag_glitch and strobe benches fail on a split under
+       half the supply: none did in the runs above
+   * - 27
+     - An abutted replica row would tie its search lines to the array's, short SL15 and SLB15, and fight every
+       search-line driver.
+     - Serious, once the array is drawn
+     - The replica row has its own search line (rsl), bitlines at vdd and word line at vss in the array level.
+       Drawn, it must stand apart with column-line segments of its own.
+     - Not run: only the word row is drawn. The LVS of the drawn array will cover it.
+   * - 28
+     - With one replica per 512 compare pairs, a margin whose mean is 3 sigma leaves about 10% of macros with a runt
+       pulse toward a hit.
+     - Moderate
+     - strobe_margin requires mean less 3 sigma of at least 55 ps, so the mean reaches about 4.1 sigma.
+     - strobe_margin row at every corner (cam_row configuration)
+   * - 29
+     - A single-bit miss from reset moves no flag and leaves no edge to time.
+     - Minor
+     - row_search searches a matching word before the miss and prints the strobe time (strobe_ns).
+     - row_search at every corner

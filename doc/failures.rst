@@ -48,15 +48,74 @@ word current of about 1.15 mA. The cell as sized was expected to draw more than 
 the switch was widened to 48 um. No recorded run compares it with a 35 um switch. In the read_snm bench of the CI run of commit 71df586 (schematic, ff at 1.08 V), a word's
 read current of 0.87 mA lifts vvss by 15.8 mV, with a peak of 18.9 mV.
 
-Search-line edge droops vvdd beyond its budget (open)
------------------------------------------------------
+Search-line edge droops vvdd beyond its budget
+----------------------------------------------
 
-The header was sized at 33 um for a vvdd droop under 60 mV in a search. The search-line edge pulls vvdd down by
+The header was sized at 33 um for a vvdd droop under 60 mV in a search. The search-line edge pulled vvdd down by
 113 mV at ss and -20 C and by 161 mV at ff and 85 C, with 1 pF of decoupling in the header (the row_search decks
-of the CI run of commit 71df586, run again outside CI with a minimum of vvdd measured, schematic). Sixteen search-line drivers switch about 25 fF each within 0.2 ns, which the switch resistance and the
-decoupling cannot supply at 60 mV. Every row that the droop could move is met on the schematic (search delay,
-function at tt), so it is left open here. A larger switch costs retention current and a larger capacitor costs
-area, and the search-line driver's edge is the other lever.
+of the CI run of commit 71df586, run again outside CI with a minimum of vvdd measured, schematic). Sixteen
+search-line drivers, and now the replica line, switch about 20 fF each within about 50 ps at ff. That charge
+(about 0.4 pC) comes faster than the switch resistance can deliver it, and 1 pF of MIM alone would droop by
+0.4 V. Three attempts were recorded, each with the row_search deck through ``signoff sim`` on the schematic with
+the replica and the strobe in place (droop is the supply less the least vvdd over the three searches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Header
+     - Droop at ss
+     - Droop at ff
+   * - 1
+     - 90 um switch, 1 pF MIM from vdd
+     - 69 mV
+     - 96 mV
+   * - 2
+     - 90 um switch, 1 pF MIM, 3.8 pF of NMOS gate from vvdd to vss
+     - 48 mV
+     - 60 mV
+   * - 3
+     - 90 um switch, 1 pF MIM, 6.3 pF of NMOS gate from vvdd to vss
+     - not run
+     - 47 mV
+
+The third is the design. The gate capacitance packs about ten times the MIM's capacitance into its area, and
+it sits on vvdd, so it collapses with vvdd in retention and leaks nothing there. The 90 um switch raised the
+retention current at ff from 0.805 uA to 1.02 uA (wake bench at ff, schematic). On the extracted row, the droop
+was 37 mV at ss and 49 mV at ff with wcs passives (crossings runs, schematic row, before the layout key was
+added), and the own row vvdd_droop now holds it under 60 mV at every corner.
+
+Measures in control decks reported as failed
+--------------------------------------------
+
+The first flag_glitch deck counted its weak cells with ``.meas ... param=`` lines and ran its transient from a
+``.control`` block. ngspice computed each value and then reported the measure as failed ("insertnumber: fails"),
+so signoff saw no figure (``signoff sim`` at tt, schematic). A deck that runs its analyses from ``.control``
+now makes that check in control lines, which print op_split_v and end in an ERROR line on a split under half
+the supply. row_search, with no control block, keeps its measures.
+
+Strobe stage slower than planned
+--------------------------------
+
+The plan put the strobe no more than 0.3 ns after the typical single-bit miss at ss. In the first strobe bench
+(schematic, ss, 20 samples) the strobe came 0.72 to 0.91 ns after the row's own sense crossing, and the planted
+replica capacitance of about 7 fF accounted for only 130 ps of it. A probe of one sample showed where it goes:
+the replica's sense copy switched 356 ps after its matchline crossed 0.55 V, because a single compare pair at
+ss brings the matchline down slowly, and the gate and the driver took about 130 ps each. We dropped the
+enable devices from the copy, widened the gate's series pair, and cut the added capacitance to about 2 fF,
+which took the mean margin to about 520 ps on the schematic. On the extracted row the margin is 395 to 668 ps at
+ss (mean less 3 sigma 360 ps, ``signoff sim`` of the strobe bench, 20 samples). The strobe therefore costs about
+0.6 ns of search delay at ss, and the extracted single-bit-miss delay is 1.95 ns there, just inside the 2.0 ns
+stretch. A faster strobe needs a sense stage with a higher trip point on the replica, which would no longer
+track the rows' own sense over the corners, so it is left as it is.
+
+Drawn cell taller than planned
+------------------------------
+
+The plan took the cell pitch as 3.0 um by 2.6 um. The drawn cell is 2.8 um by 3.9 um, because the rails run on
+Metal2 beside the matchline and the word line, and the latch's cross-coupling needs room between the PMOS and
+NMOS rows. The column lines are about 50% longer than planned. The matchline's own wiring comes out at 26.1 fF
+(sum of the extracted capacitors on ml), under the 30 fF budget.
 
 Entry run too short at ss
 -------------------------

@@ -31,21 +31,20 @@ xmld13 vss rsl vss vss sg13_lv_nmos w=0.30u l=0.13u
 xcrsl rsl vss cparasitic c=10f                        $ 15 rows of column wire and 10 um to the driver, 0.2 fF/um
 
 * replica matchline load
-xmcap vss rml vss vss sg13_lv_nmos w=1.00u l=0.50u    $ about 7 fF of gate: the replica crosses after the slowest single-bit miss under mismatch
+xmcap vss rml vss vss sg13_lv_nmos w=0.50u l=0.30u    $ about 2 fF of gate: the replica ML alone crosses about 3 sigma of 512 pairs after the row's at ss
 
 * sense stage, an unclocked copy of ml_sense's
-* The enable devices stay in, held on, so the trip point is the rows' own. It has no hold
-* and no reset: the strobe must be low from every rising edge until the replica discharges.
-xmrsp1 rsense_p rml vvdd vvdd sg13_lv_pmos w=1.20u l=0.13u   $ as in ml_sense
-xmrsp2 rmiss vss rsense_p vvdd sg13_lv_pmos w=1.20u l=0.13u  $ as in ml_sense, gate held on
-xmrsn2 rmiss vvdd rsense_n vss sg13_lv_nmos w=0.30u l=0.13u  $ as in ml_sense, gate held on
-xmrsn1 rsense_n rml vss vss sg13_lv_nmos w=0.15u l=0.40u     $ as in ml_sense
+* It has no enable devices, no hold and no reset: the strobe must be low from every rising edge
+* until the replica discharges. Its delay and the gate's add to the margin that the replica's
+* slower matchline gives.
+xmrsp rmiss rml vvdd vvdd sg13_lv_pmos w=1.20u l=0.13u   $ as in ml_sense
+xmrsn rmiss rml vss vss sg13_lv_nmos w=0.15u l=0.40u     $ as in ml_sense
 
 * strobe = replica miss AND srch
 xmnap1 strobe_n rmiss vvdd vvdd sg13_lv_pmos w=0.60u l=0.13u   $ rmiss drives this pair alone
 xmnap2 strobe_n srch vvdd vvdd sg13_lv_pmos w=0.60u l=0.13u    $ pulls the strobe down at the falling edge
-xmnan2 strobe_n rmiss nand_stack vss sg13_lv_nmos w=0.80u l=0.13u $ series pair on the timed edge
-xmnan1 nand_stack srch vss vss sg13_lv_nmos w=0.80u l=0.13u    $ same as the device it is stacked on
+xmnan2 strobe_n rmiss nand_stack vss sg13_lv_nmos w=1.60u l=0.13u $ series pair on the timed edge, wide for the slow rmiss edge
+xmnan1 nand_stack srch vss vss sg13_lv_nmos w=1.60u l=0.13u    $ same as the device it is stacked on
 
 * strobe driver
 xmdrvp strobe strobe_n vvdd vvdd sg13_lv_pmos w=3.00u l=0.13u  $ 16 flag latches and 45 um of wire within about 50 ps at ss
