@@ -27,8 +27,18 @@ generated: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, so the short ones finish beside the whole-macro runs. Each one's report is
+# printed when it ends.
 signoff:
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  $(SIGNOFF) run $$config > $$log 2>&1 & pids="$$pids $$!:$$log"; \
+	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; cat $${entry#*:}; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
