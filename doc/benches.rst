@@ -4,8 +4,15 @@ Testbenches
 Every bench is an ngspice deck in benches/. The project's sign-off tool runs it at each corner that its rows name,
 with the kit's models, the corner's supply and temperature, and the schematic of every leaf block. The decks of
 the whole macro are typed out by benches/gen_benches.py, which also writes the checks that their post script
-reads (benches/NAME.checks.json). The deck of row_search is typed out by benches/gen_row_search.py and the decks of
-hold_snm by benches/gen_hold_snm.py.
+reads (benches/NAME.checks.json). The word-row decks (row_search, flag_glitch and strobe) are typed out by
+benches/gen_row_benches.py and the deck of hold_snm by benches/gen_hold_snm.py.
+
+Two configurations judge the benches. signoff/cam16x16.toml holds every locked row of the macro. It lists the
+leaf blocks as schematics and the drawn word row by its layout, so every bench that holds cam_row, the replica
+included, simulates the row's extracted netlist (capacitance only). signoff/cam_row.toml judges the drawn row
+itself: DRC, LVS and extraction, the search delay and the strobe margin on the extracted rows, and the layout
+rules. In its benches the blocks around the row (search-line drivers, bitline precharge, header, footer and
+ml_strobe) are schematics that the decks include themselves.
 
 Host and loads
 --------------
@@ -62,12 +69,29 @@ Benches
      - settle_error_pct (vvss at the end against that operating point), errors (cells that differ from the pattern
        held before pd rose), settle_tau_us, entry_span_tau (the run fails under 5)
    * - row_search
-     - One word row with its 16 search-line drivers, the load of 15 more rows on every search line, and the
-       matchline sense. Exact match, single-bit miss, exact match.
-     - sbm_delay_ns (search-line edge at 50% to the falling flag at 50%), row_errors
+     - One extracted word row with its 16 search-line drivers, the load of 15 more rows on every search line, the
+       replica row (also extracted) and ml_strobe. Exact match, single-bit miss on bit 12, exact match, then a
+       cycle with no operation while the key changes.
+     - sbm_delay_ns (search-line edge at 50% to the falling flag at 50%), strobe_ns (the same edge to the strobe),
+       vvdd_droop_mv (supply less the least vvdd over the three searches), row_errors
+   * - flag_glitch
+     - The row_search fixture without mismatch: exact, exact, miss on bit 15, miss on bit 0, exact, an iso pulse in
+       the low phase of a cycle with no operation, miss on bit 15, exact, exact. measure/glitch_post.py counts the
+       flag's half-supply crossings in each cycle against the one change, or none, that the cycle expects.
+     - flag_glitches (crossings beyond those expected), flag_errors (cycles that end on the wrong side)
+   * - strobe
+     - The row_search fixture with mismatch, one single-bit miss on bit 15, the cell farthest from the sense. After
+       the transient, a DC sweep with the row's matchline and the strobe forced through resistors (open during
+       the transient) finds the matchline voltage at which the row's own flag falls through half the supply.
+     - margin_ps (strobe at half the supply less the row's matchline crossing of that trip point), strobe_ns,
+       sense_ns, trip_v
+   * - layout_rules
+     - A command bench, layout/rules.py on the drawn row's GDS with KLayout's Python module, once for all corners.
+     - tie_distance_um (farthest point of N+ active outside NWell from a substrate tie, LU.b),
+       spacing_margin_um (least space beside wide metal less the space required, over every metal layer)
    * - hold_snm
      - A command bench (measure/hold_bench.py) of two ngspice runs in sequence. The first finds the retention
-       operating point of 256 cells with the footer and bitline precharge. The second sweeps the butterfly and
+       operating point of the 256 cells and the replica row's 16 with the footer and bitline precharge. The second sweeps the butterfly and
        N-curve of two cell halves with their sources at the vvss found. The halves draw their own mismatch.
        Splitting the runs keeps the sweeps from solving the whole array at every point.
      - hold_snm_mv, hold_svnm_mv, hold_sinm_ua, retention_vvss_v
@@ -79,6 +103,70 @@ Benches
 Separation from the separatrix is taken as the distance of the point (q, qb) from the diagonal q = qb, on the
 stored side. The diagonal is the separatrix of a symmetric cell, and the whole-macro benches run without
 mismatch.
+
+Strobe cost
+-----------
+
+The flag latches open at the replica's strobe, so a single-bit miss is flagged when the strobe arrives rather than
+when the row's own sense switches. On the extracted row at ss (row_search through ``signoff sim`` on the cam_row
+configuration, commit 20df020) the single-bit-miss delay is 1.95 ns at -20 C and 1.89 ns at 85 C with the strobe.
+With the strobe gate's replica input tied high (the planted fault strobe_without_replica, applied to a copy), so
+that the latches follow the row's own sense, it is 1.74 ns and 1.67 ns. The strobe therefore costs about 0.2 ns
+there, and the extracted delay stays inside the 2.0 ns stretch.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with
+crossings/crossings.toml (``make crossings`` runs them all). ff_low is ff devices at 85 C and 1.08 V, ff_wcs is ff
+devices at 1.32 V and 85 C with worst-case resistors and capacitors, and ss_bcs is ss devices at 1.08 V and
+-20 C with best-case ones. The locked ss corner already is slow and cold. The word-row benches ran on the
+extracted row, the others on the schematic, all on the circuit of commit 20df020 (the runs came just before that
+commit renamed the storage nodes, which changes no device). wake_write ran at ff_low and ss_bcs only. Every row was
+met, so no block needed a change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff_low
+     - ff_wcs
+     - ss_bcs
+   * - row_search: search delay, vvdd droop (extracted row)
+     - 1.10 ns, 38 mV
+     - 0.76 ns, 50 mV
+     - 1.92 ns, 37 mV
+   * - strobe: margin, mean less 3 sigma of 20 samples (extracted rows)
+     - 219 ps
+     - 169 ps
+     - 314 ps
+   * - flag_glitch: glitches (extracted row)
+     - 0
+     - 0
+     - 0
+   * - hold_snm: worst of 40 samples (schematic)
+     - 275.8 mV
+     - 354.8 mV
+     - 312.7 mV
+   * - read_snm: worst of 40 samples (schematic)
+     - 149.0 mV
+     - 178.1 mV
+     - 232.4 mV
+   * - wake_write: errors (schematic row)
+     - 0
+     - not run
+     - 0
+
+Drawn row
+---------
+
+layout/cam_row.py draws cam_row from the kit's PCells (``make layout`` writes build/layout/cam_row.gds, and
+``make layout-png`` makes doc/cam_row.png from it). The row is 78.9 um by 3.9 um: 16 cells of 2.8 um by 3.9 um,
+two tap columns of 3.0 um after bits 3 and 11, and ml_sense of 25.3 um at the end next to bit 0, so bit 15 is the
+cell farthest from the sense. The matchline, vss, the word line, vvss and vdd run along the row on Metal2 and the
+column lines cross it on Metal3. The extraction gives 26.1 fF of wiring on the matchline (sum of the extracted
+capacitors on ml), against the 30 fF that the plan allowed, and 142.5 fF of wiring on every net of the row
+together (the figure cam_row.wiring_fF).
 
 Run time
 --------

@@ -104,10 +104,13 @@ the replica's sense copy switched 356 ps after its matchline crossed 0.55 V, bec
 ss brings the matchline down slowly, and the gate and the driver took about 130 ps each. We dropped the
 enable devices from the copy, widened the gate's series pair, and cut the added capacitance to about 2 fF,
 which took the mean margin to about 520 ps on the schematic. On the extracted row the margin is 395 to 668 ps at
-ss (mean less 3 sigma 360 ps, ``signoff sim`` of the strobe bench, 20 samples). The strobe therefore costs about
-0.6 ns of search delay at ss, and the extracted single-bit-miss delay is 1.95 ns there, just inside the 2.0 ns
-stretch. A faster strobe needs a sense stage with a higher trip point on the replica, which would no longer
-track the rows' own sense over the corners, so it is left as it is.
+ss (mean less 3 sigma 360 ps, ``signoff sim`` of the strobe bench, 20 samples). The margin is taken from the
+moment the row's matchline passes its sense stage's DC trip point, while a sense stage that sees a slowly falling
+matchline switches well after that. The cost in delay is therefore smaller than the margin: the extracted
+single-bit-miss delay at ss is 1.95 ns with the strobe and 1.74 ns with the strobe gate's replica input tied
+high (row_search through ``signoff sim`` on the cam_row configuration, the planted strobe fault applied to a
+copy). That leaves 1.95 ns against the 2.0 ns stretch. A faster strobe needs a sense stage with a higher trip
+point on the replica, which would no longer track the rows' own sense over the corners, so it is left as it is.
 
 Drawn cell taller than planned
 ------------------------------

@@ -3,8 +3,10 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -262,17 +264,30 @@ def report(cell, ties, spacing, window):
     return "\n".join(lines)
 
 
+def check_netlist(path, cell_name):
+    """The run's netlist must define the measured cell, so the drawing measured is the one that is simulated."""
+    path = Path(path)
+    if not path.is_file():
+        raise RulesError(f"{path}: no such netlist")
+    pattern = re.compile(rf"^\s*\.subckt\s+{re.escape(cell_name)}\s", re.IGNORECASE | re.MULTILINE)
+    if not pattern.search(path.read_text(errors="replace")):
+        raise RulesError(f"{path}: defines no subcircuit {cell_name}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m layout.rules",
                                      description="LU.b tie distance and wide-line spacing margin of a GDS")
     parser.add_argument("gds")
     parser.add_argument("--top", help="cell to check (default: the only top cell)")
+    parser.add_argument("--netlist", help="the run's netlist, which must define the checked cell")
     parser.add_argument("--window", type=float, default=DEFAULT_WINDOW_UM,
                         help="how far beyond the required space neighbours are measured, um")
     args = parser.parse_args(argv)
 
     try:
         layout, cell = load(args.gds, args.top)
+        if args.netlist is not None:
+            check_netlist(args.netlist, cell.name)
         ties = tie_distance(layout, cell)
         spacing = spacing_margin(layout, cell, args.window)
     except RulesError as error:

@@ -278,3 +278,23 @@ def test_command_line_fails_on_garbled_gds(tmp_path):
     assert result.returncode != 0
     assert "error" in result.stderr
     assert figures(result.stdout) == {}
+
+
+# the run's netlist
+
+def test_netlist_that_defines_the_cell_passes(tmp_path, capsys):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* extracted\n.subckt top a b\nx1 a b c d sg13_lv_nmos w=1u l=0.13u\n.ends top\n")
+    found, _ = measure(tmp_path, capsys, FRONT_END + tie(3, -47, 4, -46), "--netlist", str(netlist))
+    assert found["tie_distance_um"] < 20
+
+
+@pytest.mark.parametrize("text", [None, "* extracted\n.subckt other a b\n.ends other\n"])
+def test_netlist_without_the_cell_fails(tmp_path, capsys, text):
+    netlist = tmp_path / "netlist.spice"
+    if text is not None:
+        netlist.write_text(text)
+    path = write_gds(tmp_path / "case.gds", FRONT_END)
+    assert run(path, "--netlist", str(netlist)) != 0
+    output = capsys.readouterr()
+    assert "error" in output.err and "=" not in output.out

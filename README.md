@@ -20,6 +20,7 @@ lifted by a diode-connected footer, and it wakes to a correct search well within
   write_en --+  | wl_driver |  cam_row x16: 16 x cam_cell on one matchline  | ml_sense |--> match[15:0]
   read_en ---+  |   x16     |                                             |  (x16)   |
   addr[3:0] -+  +-----^-----+---------------------+-----------------------+----------+
+             |        |                           |  replica cam_row + ml_strobe --strobe--^
              |        | ws[15:0]                  | vvss (latch ground)
         +----v--------+--+                   +----v----+
         |    cam_ctrl    |---> ready         |  footer |  switch + diode-connected NMOS
@@ -87,7 +88,7 @@ faults are not built yet. signoff/pending lists them, each with its reason.
 | addr | in | 4 | Word for write and read |
 | key | in | 16 | Search key |
 | wdata | in | 16 | Write data |
-| match | out | 16 | High where the word equals the key. Valid 4 ns after the rising edge of a search, held until the next search. Low in retention and until the first search after wake-up |
+| match | out | 16 | High where the word equals the key. Each flag changes at most once in a search, at the replica strobe, and is valid 4 ns after the rising edge of a search, held until the next search. Low in retention and until the first search after wake-up |
 | rdata | out | 16 | Word read, valid 2 ns after the falling edge of a read, held until the next read. Low in retention and until the first read after wake-up |
 | ready | out | 1 | Rises at the falling edge where the release of pd is sampled. Falls at once when pd rises |
 | vdd, vss | supply | | 1.08 to 1.32 V |
