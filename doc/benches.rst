@@ -171,19 +171,59 @@ together (the figure cam_row.wiring_fF).
 Run time
 --------
 
-The macro bench at tt took 22.6 minutes of CPU time for 9,629 accepted timepoints (``signoff sim`` of the macro
-bench at tt on commit 71df586, one ngspice thread, beside a CI run on the same 8 cores). That is about 0.14 s per
-timepoint for the roughly 4,300 transistors of our own blocks and the 59 standard cells of the sequencer, over 65
-clock cycles at about 150 timepoints a cycle. The other corners took 25 to 27 minutes of wall time in the same CI
-run, with 9,066 (fs) to 9,674 (ff) timepoints. The plan expected about 25 minutes, and the bench's allowance in
-the configuration is 100 minutes.
+The whole ``.ci/run`` on a fresh clone of commit 4ac854a, with an empty HOME and a read-only copy of the shared
+documents beside it, took 2,779 s (46 minutes) of wall time on 8 cores and exited 0. Both configurations run side
+by side. signoff/cam_row.toml (DRC, LVS, extraction, row_search, strobe, layout_rules and its two faults) ended
+SIGNOFF PASS within the first 10 minutes, and signoff/cam16x16.toml ended SIGNOFF OPEN after 2,760 s of its
+spec check. The wall time of each run in that CI run, taken from its deck and log files, which is close to its
+CPU time because every ngspice run has one thread (the machine was fully loaded, so a quiet machine is faster):
 
-The whole ``.ci/run`` on a fresh clone of commit 71df586, with an empty HOME and a read-only copy of the shared
-documents beside it, took 35 minutes of wall time on 8 cores (225 minutes of CPU). Its ``signoff run`` took 2,088
-s, and it ended SIGNOFF OPEN. The plan expected about 40 minutes. The five macro runs set the length, because they
-start together and each holds one core for about 26 minutes, while the 400 hold samples, the 200 read samples and
-the wake, wake_write and entry runs share the other cores.
+.. list-table::
+   :header-rows: 1
 
-Before the decks selected KLU, the first full sign-off run stopped the macro bench at ff and sf after its 100
-minutes, and the wake and wake_write benches at ff and sf after their 30 (see the design failures). The macro at
-tt then took 39 minutes of wall time.
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - macro
+     - 5
+     - 34 min
+     - 166 min
+   * - wake
+     - 5
+     - 9.6 min
+     - 45 min
+   * - wake_write
+     - 5
+     - 9.5 min
+     - 46 min
+   * - entry
+     - 5
+     - 3.3 min
+     - 15 min
+   * - row_search (both configurations)
+     - 20
+     - 79 s
+     - 21 min
+   * - flag_glitch
+     - 5
+     - 81 s
+     - 6 min
+   * - strobe (20 samples a corner)
+     - 100
+     - 56 s
+     - about 80 min
+   * - read_snm
+     - 200
+     - 2 s
+     - 4 min
+
+The hold_snm command bench (400 runs) writes no deck of its own to time this way and was not measured. The
+strobe total is estimated from the 20 run folders that remained (the fault rerun reuses the folder names), at
+about 50 s a run, and includes no fault run. The macro runs were about 30% longer than in the first CI run (25 to
+27 minutes), because the extracted rows add coupling capacitance to the matrix and the row benches now share the
+cores with them from the start.
+
+The first CI run, of commit 71df586 on the schematic, took 35 minutes. Before the decks selected KLU, the first full
+sign-off run stopped the macro bench at ff and sf after its 100 minutes, and the wake and wake_write benches at ff
+and sf after their 30 (see the design failures).

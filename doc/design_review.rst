@@ -60,7 +60,8 @@ First review
      - A sequencer clocked in retention draws about twice the retention limit at ff.
      - Serious
      - clk is gated by pd at the input with a static gate, so nothing is clocked in retention.
-     - wake bench at ff with the clock running (retention_current row): 0.805 uA
+     - wake bench at ff with the clock running (retention_current row): 0.805 uA, and 1.024 uA with the wider
+       header of case 17 (CI run of commit 4ac854a)
    * - 7
      - The whole-macro bench alone would take the whole CI time.
      - Serious
@@ -95,7 +96,8 @@ First review
      - With vvdd collapsed, write-driver NMOS pull the bitlines down and access devices leak into them.
      - Minor
      - Bitline precharge is on vdd and held on in retention, so the bitlines stay at vdd.
-     - wake bench at ff (retention_current row): 0.805 uA with the bitlines held at vdd
+     - wake bench at ff (retention_current row): 0.805 uA with the bitlines held at vdd, 1.024 uA with the wider
+       header of case 17
 
 Second reading
 --------------
@@ -159,14 +161,15 @@ in the testbench notes.
        seventeenth cam_row), after the slowest single-bit miss has crossed. The sense inverter of each row is
        clocked by the strobe and feeds the latch, so a flag changes at most once in a search.
      - flag_glitch bench, miss after miss, match after match, miss after match, match after miss and a miss right
-       after an iso pulse (flag_glitches row): 0 at tt on the extracted row
+       after an iso pulse (flag_glitches row): 0 at every corner on the extracted row (CI run of commit 4ac854a)
    * - 17
      - vvdd droops 113 mV (ss) to 161 mV (ff) at the search-line edge, against 60 mV.
      - Minor
      - The header switch is 90 um, and 6.3 pF of NMOS gate capacitance from vvdd to vss holds vvdd over the edge,
        because the switch alone cannot follow a 50 ps edge (three attempts in the design failures).
      - row_search prints vvdd_droop_mv at every corner and both temperature ends (own row vvdd_droop, at most
-       60 mV): 37 mV at ss and 49 mV at ff with wcs passives (crossings runs)
+       60 mV): 38 to 48 mV, worst at ff and 85 C (CI run of commit 4ac854a), and 50 mV at ff with wcs passives
+       (crossings runs)
    * - 18
      - A strobe taken from a sense output with hold and reset is still high at the next rising edge (or set by
        iso), and opens every latch while the rows' sense outputs are cleared.
@@ -174,8 +177,9 @@ in the testbench notes.
      - The strobe comes from an unclocked copy of the sense inverter on the replica matchline, with no hold and no
        reset, ANDed with the search pulse. The replica matchline is precharged with the others, so the strobe is
        low from every rising edge until the replica discharges.
-     - flag_glitch bench, a search right after an iso pulse: no glitch at tt. The planted fault that ties the
-       strobe gate's replica input high (strobe_without_replica) must fail strobe_margin.
+     - flag_glitch bench, a search right after an iso pulse: no glitch at any corner. The planted fault that ties
+       the strobe gate's replica input high (strobe_without_replica) is caught by strobe_margin (-523 ps at tt),
+       both in the CI run of commit 4ac854a.
    * - 19
      - With only cam_row drawn, the extracted row would be timed against a schematic replica with an early search
        line.
@@ -183,7 +187,8 @@ in the testbench notes.
      - The replica is a second instance of the drawn cam_row, so the benches simulate its extraction too. Its
        search line comes from a copy of sl_driver's output stage with the load of a real column. Only the added
        capacitance and the strobe stage are schematic.
-     - strobe bench on two extracted rows (strobe_margin row): 360 ps at ss, mean less 3 sigma of 20 samples
+     - strobe bench on two extracted rows (strobe_margin row): at least 220 ps, mean less 3 sigma of 20 samples,
+       worst at tt (CI run of commit 4ac854a)
    * - 20
      - A model that integrates one ML and flags at its own crossing is 21 to 30% off the strobed transistors.
      - Serious
@@ -195,32 +200,34 @@ in the testbench notes.
      - Serious
      - strobe_margin is a statistic, mean less 3 sigma of 20 samples, with the miss on bit 15, the cell farthest
        from the sense.
-     - strobe_margin row at every corner (cam_row configuration)
+     - strobe_margin row at every corner (cam_row configuration): met, 220 ps at worst
    * - 22
      - The CI plan undercounted its core-minutes, and a precharge-delay fault on the function row would rerun five
        whole-macro runs.
      - Serious
      - Every fault is aimed at a short bench: the layout fault at LVS, the strobe fault at strobe_margin, and the
        precharge-delay fault will be aimed at the sequencer's self-checking bench.
-     - CI wall time recorded in the testbench notes
+     - CI wall time recorded in the testbench notes: 46 minutes for commit 4ac854a, with the layout fault caught by
+       LVS and the strobe fault by strobe_margin
    * - 23
      - Doubling the 33 um header still leaves about 81 mV at ff, and 90 um exceeds the first header budget.
      - Minor
      - The header budget is 0.40 uA. The switch is 90 um and the decoupling carries the edge.
-     - wake bench at ff (retention_current row): 1.02 uA on the schematic, before extraction
+     - wake bench at ff (retention_current row): 1.024 uA (CI run of commit 4ac854a)
    * - 24
      - Under a planted layout fault, signoff reaches only labelled nets, while the benches set and probe the
        storage nodes by name.
      - Minor
      - The storage nodes of every cell are labelled in the top cell of the drawn row (xbit3.q and xbit3.qb, which
        come out as xbit3_q and xbit3_qb in the extracted netlist), and the layout fault is aimed at LVS.
-     - fault layout_missing_contact in the cam_row configuration
+     - fault layout_missing_contact in the cam_row configuration: caught by LVS (CI run of commit 4ac854a)
    * - 25
      - The strobe adds 0.3 to 0.6 ns to the single-bit-miss delay and eats into the 2.0 ns stretch.
      - Minor
      - Accepted: flags that change once are worth it. The delay with and without the strobe is recorded in the
        testbench notes.
-     - row_search at ss on the extracted row: 1.95 ns with the strobe (search_delay_stretch, printed)
+     - row_search at ss on the extracted row: 1.95 ns with the strobe and 1.74 ns without it
+       (search_delay_stretch, printed)
    * - 26
      - The replica's cells are never written, so an operating point leaves them balanced: tens of microamperes in
        retention and a replica matchline that barely discharges.
@@ -241,7 +248,7 @@ in the testbench notes.
        pulse toward a hit.
      - Moderate
      - strobe_margin requires mean less 3 sigma of at least 55 ps, so the mean reaches about 4.1 sigma.
-     - strobe_margin row at every corner (cam_row configuration)
+     - strobe_margin row at every corner (cam_row configuration): met, 220 ps at worst
    * - 29
      - A single-bit miss from reset moves no flag and leaves no edge to time.
      - Minor

@@ -81,9 +81,9 @@ the replica and the strobe in place (droop is the supply less the least vvdd ove
 
 The third is the design. The gate capacitance packs about ten times the MIM's capacitance into its area, and
 it sits on vvdd, so it collapses with vvdd in retention and leaks nothing there. The 90 um switch raised the
-retention current at ff from 0.805 uA to 1.02 uA (wake bench at ff, schematic). On the extracted row, the droop
-was 37 mV at ss and 49 mV at ff with wcs passives (crossings runs, schematic row, before the layout key was
-added), and the own row vvdd_droop now holds it under 60 mV at every corner.
+retention current at ff from 0.805 uA to 1.024 uA (CI run of commit 4ac854a). With the extracted rows the droop
+is 38 to 48 mV, worst at ff and 85 C (CI run of commit 4ac854a), and 50 mV at ff with wcs passives (crossings
+runs). The own row vvdd_droop now holds it under 60 mV at every corner.
 
 Measures in control decks reported as failed
 --------------------------------------------

@@ -34,49 +34,69 @@ lifted by a diode-connected footer, and it wakes to a correct search well within
 Only `signoff run` on each configuration in signoff/ signs the design off, and only its last line SIGNOFF PASS
 means signed off. Until the rows of signoff/pending are closed, its verdict is SIGNOFF OPEN.
 
-All figures below come from the `signoff run` inside one `.ci/run` on a fresh clone of commit 71df586
-(2026-12-24), which ended SIGNOFF OPEN. Every figure is from the schematic: each leaf block as a hand-written
-transistor netlist, the sequencer as the kit's standard cells, with estimated wire loads and no layout extracted.
-Nothing comes from the model yet.
+All figures below come from the two `signoff run`s inside one `.ci/run` on a fresh clone of commit 4ac854a
+(2026-12-24). signoff/cam_row.toml ended SIGNOFF PASS and signoff/cam16x16.toml SIGNOFF OPEN, with only the rows
+of signoff/pending open. The word row is drawn: every bench that holds cam_row, the replica row included, simulates
+its extracted netlist (capacitance only), and the rows marked "extracted row" below come from those benches. The
+other blocks are hand-written transistor netlists and the sequencer is the kit's standard cells, with estimated
+wire loads, which signoff reports as "met on the schematic". Nothing comes from the model yet.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
-| function_tt | no wrong flag or bit, typical | 0 | tt | schematic |
-| function | no wrong flag or bit, every corner | 0 | all five corners | schematic |
-| search_delay | at most 3.0 ns, extracted row, worst corner | 1.185 ns | ss, -20 C | schematic, the row is not drawn yet |
-| search_delay_stretch | at most 2.0 ns (stretch) | 1.185 ns | ss, -20 C | schematic, the row is not drawn yet |
-| hold_snm | at least 90 mV, worst of 40 samples at the retention bias | 253.9 mV | sf, 85 C | schematic |
-| hold_snm_worst256 | at least 70 mV, mean less 3 sigma of 40 samples (stretch) | 248.2 mV | sf, 85 C | schematic |
+| function_tt | no wrong flag or bit, typical | 0 | tt | schematic, extracted rows |
+| function | no wrong flag or bit, every corner | 0 | all five corners | schematic, extracted rows |
+| search_delay | at most 3.0 ns, extracted row, worst corner | 1.950 ns | ss, -20 C | extracted row (cam_row configuration; 1.953 ns in the macro configuration) |
+| search_delay_stretch | at most 2.0 ns (stretch) | 1.950 ns | ss, -20 C | extracted row |
+| hold_snm | at least 90 mV, worst of 40 samples at the retention bias | 245.0 mV | sf, 85 C | schematic |
+| hold_snm_worst256 | at least 70 mV, mean less 3 sigma of 40 samples (stretch) | 245.2 mV | sf, 85 C | schematic |
 | read_snm | at least 80 mV, worst of 40 samples at 1.08 V | 149.0 mV | ff | schematic |
-| retention_current | at most 1.5 uA, ff and 85 C | 0.805 uA | ff | schematic |
-| wake | at most 40 ns from release to the first correct search | 20.6 ns | ss | schematic |
-| wake_errors | no wrong flag or bit after wake-up | 0 | all five corners | schematic |
-| wake_separatrix | at least 0 mV from the separatrix | 525.5 mV | sf | schematic |
-| search_power | at most 300 uW at 1.2 V and 50 MHz | 140.3 uW | tt | schematic |
-| bias_startup | vvss within 10 % of its operating point after entry | 0.077 % | ss | schematic |
+| retention_current | at most 1.5 uA, ff and 85 C | 1.024 uA | ff | schematic, extracted rows |
+| wake | at most 40 ns from release to the first correct search | 22.2 ns | ss | schematic, extracted rows |
+| wake_errors | no wrong flag or bit after wake-up | 0 | all five corners | schematic, extracted rows |
+| wake_separatrix | at least 0 mV from the separatrix | 528.3 mV | sf | schematic, extracted rows |
+| search_power | at most 300 uW at 1.2 V and 50 MHz | 177.0 uW | tt | schematic, extracted rows |
+| bias_startup | vvss within 10 % of its operating point after entry | 0.028 % | ss | schematic, extracted rows |
 | model_agreement | model delay within 15 % of the transistors | not built yet | | |
 | logic_bench | no failure in the sequencer bench | not built yet | | |
 | logic_reset | no unknown output after reset | not built yet | | |
 | flow_violations | no routing or DRC violation | not built yet | | |
 | flow_slack_slow | no negative slack, slow corner | not built yet | | |
 | flow_slack_fast | no negative slack, fast corner | not built yet | | |
-| wake_first_write (own) | a write as the first operation after release leaves all 16 words right | 0 errors | all five corners | schematic |
-| entry_retained (own) | no cell flipped by entry into retention | 0 errors | all five corners | schematic |
+| wake_first_write (own) | a write as the first operation after release leaves all 16 words right | 0 errors | all five corners | schematic, extracted rows |
+| entry_retained (own) | no cell flipped by entry into retention | 0 errors | all five corners | schematic, extracted rows |
+| flag_glitches (own) | no flag crossing half the supply where it must hold | 0 | all five corners | extracted row |
+| flag_errors (own) | no cycle of the glitch bench ending on the wrong side | 0 | all five corners | extracted row |
+| vvdd_droop (own) | at most 60 mV at the search-line edge | 48.1 mV | ff, 85 C | extracted row |
+| strobe_margin (own) | at least 55 ps, strobe less the row's own sense crossing, mean less 3 sigma of 20 samples | 220.4 ps | tt | extracted rows |
+| tie_distance (own) | at most 20 um from any N+ area outside NWell to a substrate tie (LU.b) | 19.1 um | drawn row | layout |
+| wide_spacing_margin (own) | at least 0 um beside wide metal | at least 1.0 um (no wide line with a neighbour within 1 um) | drawn row | layout |
+| DRC, LVS | zero DRC errors and an LVS match of the drawn row | 0 errors, match | drawn row | layout |
+
+Both planted faults of the drawn row are caught in the same run: a contact left out of one cell's cross-coupling
+(LVS fails) and the strobe gate's replica input tied high (strobe_margin falls to -523 ps at tt).
 
 The cell margins behind the two SNM rows, smallest lobe or smallest zero over every sample of the same run:
 
 | Margin | Hold, at the retention bias | Read, at 1.08 V |
 |---|---|---|
-| SNM | 253.9 mV (sf, 85 C) | 149.0 mV (ff) |
-| SVNM | 342.1 mV (fs, 85 C) | 318.6 mV (fs) |
-| SINM | 7.8 uA (ss, -20 C) | 74.1 uA (fs) |
+| SNM | 245.0 mV (sf, 85 C) | 149.0 mV (ff) |
+| SVNM | 340.7 mV (fs, 85 C) | 318.6 mV (fs) |
+| SINM | 7.4 uA (ss, -20 C) | 74.1 uA (fs) |
 
-The retention bias, vvss, spans 0.249 V (fs, -20 C) to 0.403 V (sf, 85 C) over the 400 hold samples. The
-retention current at ss and -20 C comes out at -0.15 nA. The array alone leaks 0.3 nA there (hold_snm bench),
-which is below what a two-cycle average of the supply current can resolve with the clock running.
+The retention bias, vvss, spans 0.250 V (fs, -20 C) to 0.411 V (sf, 85 C) over the 400 hold samples, with the
+replica row's 16 cells on vvss beside the array's 256. That is 11 mV above the footer's 0.40 V budget at sf and
+85 C, where the hold SNM row is still met by 155 mV. The retention current at ss and -20 C comes out at 0.13 uA.
+The real-number model, the sequencer's own benches and flow, the model's circuit fault and the logic fault are not
+built yet. signoff/pending lists them, each with its reason.
 
-The drawn and extracted word row, the real-number model, the sequencer's own benches and flow, and the planted
-faults are not built yet. signoff/pending lists them, each with its reason.
+## The drawn row
+
+![cam_row layout](doc/cam_row.png)
+
+layout/cam_row.py draws the word row from the kit's PCells: 16 cells of 2.8 um by 3.9 um, two tap columns, and
+ml_sense at the end next to bit 0, 78.9 um by 3.9 um in all. The matchline's extracted wiring is 26.1 fF (sum of
+the extracted capacitors on ml), against the 30 fF that the plan allowed. The replica row is a second instance of
+the same drawn row. The drawn array, the column periphery and ml_strobe are not drawn yet.
 
 ## Using the macro
 
@@ -101,10 +121,10 @@ operation.
 ## Building and checking
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off, which judges every row of the
-specification), ngspice 45, Yosys with read_slang, Icarus Verilog, GNU make and Python 3 with numpy and pytest. The
-kit is IHP SG13G2 under `$PDK_ROOT`.
+specification), ngspice 45, KLayout, Magic, netgen, Yosys with read_slang, Icarus Verilog, GNU make and Python 3
+with numpy, pytest and the klayout module. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
-    make all      # sequencer netlist from the RTL, the regular netlist levels, the whole-macro decks
+    make all      # sequencer netlist from the RTL, the regular netlist levels, the decks, the drawn row's GDS
     make check    # the test command: rebuild and compare, Python tests, signoff run on every configuration, pending list
 
 `make check` is what CI runs, through `.ci/run`. It prints signoff/pending, the list of every figure not yet met
@@ -113,9 +133,11 @@ and every part not yet built, each with its reason.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the generated levels cam_array and cam16x16 (spice/gen_levels.py) |
+| layout/ | the drawing of the word row (cam_row.py, which writes build/layout/cam_row.gds), its picture (plot_row.py) and the layout rule script (rules.py) |
 | rtl/ | the sequencer cam_ctrl in SystemVerilog, and its synthesis script, which writes spice/cam_ctrl.sp |
 | benches/ | ngspice decks; the whole-macro decks are generated by benches/gen_benches.py |
 | measure/ | Python measurement code that the benches' post scripts run |
-| tests/ | tests of the measurement code |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement and layout rule code, and the planted faults (tests/faults/) |
+| signoff/ | the sign-off configurations (cam16x16 for the macro, cam_row for the drawn row), the locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs outside CI (`make crossings`) |
 | doc/ | design review, design failures and the testbenches, with their run times |
