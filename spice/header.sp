@@ -13,7 +13,7 @@ xsw5 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15
 * The search-line edge draws about 0.4 pC from vvdd within 50 ps at ff, faster than the switch can
 * follow, so the charge must come from local decoupling. Gate capacitance on vvdd to vss packs ten
 * times the MIM's capacitance into the area, and collapses with vvdd in retention, so it leaks nothing there.
-xdecap0 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8  $ ten of 0.63 pF, 6.3 pF in all: 47 mV of droop at ff. 1 um long for a low channel resistance at the edge
+xdecap0 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8  $ ten of 0.63 pF, 6.3 pF in all, for under 50 mV of droop at ff. 1 um long for a low channel resistance at the edge
 xdecap1 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
 xdecap2 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
 xdecap3 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8

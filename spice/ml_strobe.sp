@@ -31,7 +31,7 @@ xmld13 vss rsl vss vss sg13_lv_nmos w=0.30u l=0.13u
 xcrsl rsl vss cparasitic c=10f                        $ 15 rows of column wire and 10 um to the driver, 0.2 fF/um
 
 * replica matchline load
-xmcap vss rml vss vss sg13_lv_nmos w=0.50u l=0.30u    $ about 2 fF of gate: the replica ML alone crosses about 3 sigma of 512 pairs after the row's at ss
+xmcap vss rml vss vss sg13_lv_nmos w=0.50u l=0.30u    $ about 2 fF of gate, so the replica matchline alone falls later than a real single-bit miss
 
 * sense stage, an unclocked copy of ml_sense's
 * It has no enable devices, no hold and no reset: the strobe must be low from every rising edge
@@ -47,7 +47,7 @@ xmnan2 strobe_n rmiss nand_stack vss sg13_lv_nmos w=1.60u l=0.13u $ series pair 
 xmnan1 nand_stack srch vss vss sg13_lv_nmos w=1.60u l=0.13u    $ same as the device it is stacked on
 
 * strobe driver
-xmdrvp strobe strobe_n vvdd vvdd sg13_lv_pmos w=3.00u l=0.13u  $ 16 flag latches and 45 um of wire within about 50 ps at ss
+xmdrvp strobe strobe_n vvdd vvdd sg13_lv_pmos w=3.00u l=0.13u  $ 16 flag latches and about 50 um of wire
 xmdrvn strobe strobe_n vss vss sg13_lv_nmos w=1.50u l=0.13u    $ half the pull-up, the falling edge closes the latches
 
 * clamps
