@@ -176,7 +176,9 @@ documents beside it, took 2,779 s (46 minutes) of wall time on 8 cores and exite
 by side. signoff/cam_row.toml (DRC, LVS, extraction, row_search, strobe, layout_rules and its two faults) ended
 SIGNOFF PASS within the first 10 minutes, and signoff/cam16x16.toml ended SIGNOFF OPEN after 2,760 s of its
 spec check. The wall time of each run in that CI run, taken from its deck and log files, which is close to its
-CPU time because every ngspice run has one thread (the machine was fully loaded, so a quiet machine is faster):
+CPU time because every ngspice run has one thread (the machine was fully loaded, so a quiet machine is faster).
+A second ``.ci/run`` the same way, on commit 33ec34c, which changed only comments in spice/, took 2,836 s and gave
+the same figures. The runs of the first one:
 
 .. list-table::
    :header-rows: 1
