@@ -98,7 +98,7 @@ Strobe stage slower than planned
 --------------------------------
 
 The plan put the strobe no more than 0.3 ns after the typical single-bit miss at ss. In the first strobe bench
-(schematic, ss, 20 samples) the strobe came 0.72 to 0.91 ns after the row's own sense crossing, and the planted
+(``signoff sim`` outside CI, schematic, ss, 20 samples) the strobe came 0.72 to 0.91 ns after the row's own sense crossing, and the added
 replica capacitance of about 7 fF accounted for only 130 ps of it. A probe of one sample showed where it goes:
 the replica's sense copy switched 356 ps after its matchline crossed 0.55 V, because a single compare pair at
 ss brings the matchline down slowly, and the gate and the driver took about 130 ps each. We dropped the
@@ -118,7 +118,7 @@ Drawn cell taller than planned
 The plan took the cell pitch as 3.0 um by 2.6 um. The drawn cell is 2.8 um by 3.9 um, because the rails run on
 Metal2 beside the matchline and the word line, and the latch's cross-coupling needs room between the PMOS and
 NMOS rows. The column lines are about 50% longer than planned. The matchline's own wiring comes out at 26.1 fF
-(sum of the extracted capacitors on ml), under the 30 fF budget.
+(sum of the capacitors on ml in the netlist of ``signoff extract``), under the 30 fF budget.
 
 Entry run too short at ss
 -------------------------

@@ -119,15 +119,20 @@ def separation(cell_waves, record):
     return least * 1e3
 
 
+def read_checks(bench):
+    """benches/BENCH.checks.json, which the bench's generator writes beside its deck."""
+    checks = ROOT / "benches" / f"{bench}.checks.json"
+    if not checks.is_file():
+        raise MeasureError(f"{checks}: no such checks file")
+    return json.loads(checks.read_text())
+
+
 def main(arguments):
     if len(arguments) != 1:
         raise MeasureError("usage: python3 -m measure.function_post BENCH")
     bench = arguments[0]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    checks = ROOT / "benches" / f"{bench}.checks.json"
-    if not checks.is_file():
-        raise MeasureError(f"{checks}: no such checks file")
-    record = json.loads(checks.read_text())
+    record = read_checks(bench)
     waves = read_waves(folder / f"{bench}.waves")
     errors, first = count_errors(waves, record)
     for line in first:

@@ -1,14 +1,11 @@
 """Flag glitches of the flag_glitch bench: half-supply crossings of the flag beyond those each cycle expects."""
-import json
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure.function_post import MeasureError, read_waves, signal
-
-ROOT = Path(__file__).resolve().parent.parent
+from measure.function_post import MeasureError, read_checks, read_waves, signal
 
 
 def crossings(time, trace, threshold, start, end):
@@ -40,10 +37,7 @@ def main(arguments):
     if len(arguments) != 1:
         raise MeasureError("usage: python3 -m measure.glitch_post BENCH")
     bench = arguments[0]
-    checks = ROOT / "benches" / f"{bench}.checks.json"
-    if not checks.is_file():
-        raise MeasureError(f"{checks}: no such checks file")
-    windows = json.loads(checks.read_text())["windows"]
+    windows = read_checks(bench)["windows"]
     waves = read_waves(Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{bench}.waves")
     glitches, errors, notes = count(waves, windows)
     for note in notes:

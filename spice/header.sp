@@ -2,7 +2,7 @@
 .subckt header sleep vdd vvdd vss
 
 * switch, six repeated 15 um devices
-xsw0 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15  $ 90 um in all: off-current about 0.4 uA at ff and 85 C with vvdd collapsed
+xsw0 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15  $ 90 um in all: 60 mV droop needs about three times the first 33 um, and retention at ff rose 0.22 uA with it
 xsw1 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15
 xsw2 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15
 xsw3 vvdd sleep vdd vdd sg13_lv_pmos w=15u l=0.13u ng=15
@@ -23,5 +23,5 @@ xdecap6 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
 xdecap7 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
 xdecap8 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
 xdecap9 vss vvdd vss vss sg13_lv_nmos w=40u l=1u ng=8
-xmim vdd vvdd cap_cmim w=26u l=26u  $ 1 pF from vdd, kept: it holds vvdd over the slower part of the edge
+xmim vdd vvdd cap_cmim w=26u l=26u  $ 1 pF from vdd, kept from the first cut
 .ends header

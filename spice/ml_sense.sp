@@ -33,7 +33,7 @@ xmfbn1 hold_n held vss vss sg13_lv_nmos w=0.15u l=0.13u        $ minimum
 xmrst held iso vss vss sg13_lv_nmos w=0.60u l=0.13u       $ four times the hold pull-up, so the reset always wins
 
 * flag driver and clamp
-xmoutp match miss vvdd vvdd sg13_lv_pmos w=1.20u l=0.13u  $ raises the 20 fF flag load after a miss
+xmoutp match miss vvdd vvdd sg13_lv_pmos w=1.20u l=0.13u  $ raises the 20 fF flag load on a match after a miss
 xmoutn match miss vss vss sg13_lv_nmos w=0.80u l=0.13u    $ drops the 20 fF flag load in a few tens of ps on a miss
 xmclamp match iso vss vss sg13_lv_nmos w=0.30u l=0.13u    $ holds the flag low only against leakage while vvdd is off
 .ends ml_sense
