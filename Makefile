@@ -76,3 +76,29 @@ crossings: layout
 	  done; \
 	done; \
 	exit $$status
+
+# datasheet plots from transistor runs, outside CI
+PLOT_PYTHON ?= $(PYTHON)
+PLOT_RUNS := build/plots
+PLOT_SIM = $(SIGNOFF) sim signoff/cam16x16.toml
+MODEL_CORNERS := tt ss ff sf fs
+
+.PHONY: plots
+
+# One run at a time on one thread. The wake run holds the whole macro and took about 10 minutes at sf here.
+# PLOT_PYTHON must have matplotlib (requirements.txt).
+plots: layout
+	@mkdir -p $(PLOT_RUNS)
+	$(PLOT_SIM) flag_glitch --corner tt -j 1 --out $(PLOT_RUNS)/flag_glitch.tt
+	$(PLOT_SIM) hold_snm --corner sf --at temp=85 --samples 40 -j 1 --out $(PLOT_RUNS)/hold_snm.sf85
+	$(PLOT_SIM) read_snm --corner ff --at vdd=1.08 --samples 40 -j 1 --out $(PLOT_RUNS)/read_snm.ff
+	$(PLOT_SIM) hold_snm --corner tt,ss,ff,sf,fs --at temp=-20,85 --samples 0 -j 1 --out $(PLOT_RUNS)/hold_snm.corners
+	$(PLOT_SIM) wake --corner sf -j 1 --out $(PLOT_RUNS)/wake.sf
+	for corner in $(MODEL_CORNERS); do \
+	  $(PLOT_SIM) model --corner $$corner -j 1 --out $(PLOT_RUNS)/model.$$corner || exit 1; \
+	done
+	$(PLOT_PYTHON) plots/search_waves.py $(PLOT_RUNS)/flag_glitch.tt
+	$(PLOT_PYTHON) plots/butterflies.py $(PLOT_RUNS)/hold_snm.sf85 $(PLOT_RUNS)/read_snm.ff
+	$(PLOT_PYTHON) plots/retention.py $(PLOT_RUNS)/hold_snm.corners
+	$(PLOT_PYTHON) plots/wake_nodes.py $(PLOT_RUNS)/wake.sf
+	$(PLOT_PYTHON) plots/model_delay.py $(foreach corner,$(MODEL_CORNERS),$(PLOT_RUNS)/model.$(corner))

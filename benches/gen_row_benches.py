@@ -198,7 +198,7 @@ def flag_glitch():
     lines += fixture(keys, searches=searches, stop=stop, iso_pulses=[iso_pulse])
     lines += ["", f"* iso pulses from {iso_pulse[0]:g} to {iso_pulse[1]:g} ns, in the low phase of cycle 6", ""]
     lines += ["", ".control", f"tran 0.05n {stop:g}n 0 0.2n"] + split_control() + [
-              "set wr_singlescale", "set wr_vecnames", "wrdata flag_glitch.waves v(vdd) v(match) v(strobe)",
+              "set wr_singlescale", "set wr_vecnames", "wrdata flag_glitch.waves v(vdd) v(match) v(strobe) v(ml) v(rml)",
               ".endc", ".end", ""]
     (HERE / "flag_glitch.sp").write_text("\n".join(lines))
     windows = [{"from_ns": cycle * PERIOD, "to_ns": min((cycle + 1) * PERIOD, stop), "level": flag, "changes": changes}

@@ -99,10 +99,188 @@ Benches
      - Two cell halves with the word line on and the bitlines at vdd, their sources on a vvss fed through the real
        footer that carries a whole word's read current.
      - read_snm_mv, read_svnm_mv, read_sinm_ua
+   * - model
+     - A command bench (measure/model_bench.py) of three ngspice runs and one Icarus run at the corner. The first
+       ngspice run sweeps both matchlines and the missing bit's search line, the second runs searches that miss in
+       16, 2 and 4 bits, and these give the parameters of rtl/cam_model.sv. The model then runs in Icarus
+       (benches/model_bench.sv), and the third ngspice run is the row_search deck itself.
+     - delay_error_pct, sbm_delay_ns (row_search's figure), transistor_delay_N_ns and model_delay_N_ns for N
+       mismatching bits, model_match_margin_mv and model_miss_margin_mv, and the main parameters
+   * - logic_bench
+     - A command bench (benches/run_logic.py bench), once for all corners: the sequencer's self-checking bench in
+       Icarus, at the fast and the slow Liberty. See the sequencer below.
+     - failures (the sum of both), failures_fast, failures_slow
+   * - logic_reset
+     - A command bench (benches/run_logic.py reset): pd high from time zero, at the slow Liberty.
+     - unknown_outputs
+   * - flow
+     - A command bench (flow/run_flow.py), the stock OpenROAD flow on cam_ctrl, once for all corners. See the
+       sequencer below.
+     - route_violations, slack_slow_ns, slack_fast_ns
 
 Separation from the separatrix is taken as the distance of the point (q, qb) from the diagonal q = qb, on the
 stored side. The diagonal is the separatrix of a symmetric cell, and the whole-macro benches run without
 mismatch.
+
+Real-number model
+-----------------
+
+rtl/cam_model.sv is a model of one word row and of the replica row that strobes it. Each matchline is integrated
+in steps of 2 ps from
+
+.. math::
+
+   C(V) \frac{dV}{dt} = -\left(I_{rest}(V) + n\, I_{path}(V, V_{SL})\right)
+
+where n is the number of conducting compare paths (the row's mismatching bits, and exactly one in the replica),
+I_rest is the leakage of a row with no conducting path less its keeper, and the search line is a straight ramp a
+fixed delay after each edge of the search pulse. The strobe rises a fixed delay after the replica matchline crosses
+the replica sense stage's trip point. The flag latch is transparent while the strobe is high, so the flag changes
+at the later of the row's own crossing and the strobe, plus the latch delay. In precharge each matchline returns
+to vvdd with the time constant measured on the row.
+
+The model bench takes every parameter from runs of the corner's own netlist, with the drawn row extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - How it is measured
+   * - C(V), I_rest(V) of the row and the replica
+     - Both matchlines are held by sources that run down from vvdd to 0 and back in 8 ns each. Into the line flows
+       I(V) + C dV/dt, so the mean of the two ramps at each voltage is I(V) and their difference gives C(V), on 25
+       points from 0 to vvdd.
+   * - I_path(V, V_SL)
+     - The same triangle with the missing bit's search line held at nine levels from 0 to vvdd, less I_rest.
+   * - sense trip points
+     - The flag during the triangle with the strobe held high, and the replica sense stage's output.
+   * - search-line and replica search-line ramps, strobe delay, strobe fall, latch delay, precharge time constant
+     - The 20% and 80% points of the lines and the half-supply points of the strobe and flag in a search that
+       misses in every bit, and the 10% and 90% points of the matchline's recovery after it.
+
+A compare path can only sink current from the matchline, more as its search line rises, so the bench stops with an
+error where the measured table shows otherwise (a swapped sign), and the model refuses such a file as well.
+tests/test_model.py checks the model on an RC discharge of known delay (within 1%), the file reader on a
+missing, a garbled and a cut file, and the sweep arithmetic on a resistor and capacitor of known value.
+
+The model's single-bit-miss delay against the transistors', from ``signoff sim signoff/cam16x16.toml model
+--corner C`` at each corner (extracted row, the corner's own temperature):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, 1 bit
+     - Model, 1 bit
+     - Error
+     - Transistors, 2 / 4 / 16 bits
+     - Model margins at the strobe, match / miss
+   * - tt
+     - 1.100 ns
+     - 1.059 ns
+     - 3.7%
+     - 1.054 / 1.056 / 1.053 ns
+     - 529 / 315 mV
+   * - ss
+     - 1.953 ns
+     - 1.875 ns
+     - 4.0%
+     - 1.875 / 1.874 / 1.874 ns
+     - 498 / 318 mV
+   * - ff
+     - 0.747 ns
+     - 0.714 ns
+     - 4.5%
+     - 0.713 / 0.711 / 0.711 ns
+     - 506 / 325 mV
+   * - sf
+     - 1.518 ns
+     - 1.432 ns
+     - 5.6%
+     - 1.432 / 1.431 / 1.431 ns
+     - 465 / 258 mV
+   * - fs
+     - 1.404 ns
+     - 1.360 ns
+     - 3.1%
+     - 1.355 / 1.350 / 1.352 ns
+     - 502 / 311 mV
+
+The model's delay is the same for every number of mismatching bits, because the strobe sets it. The transistors'
+is flat from two bits on and agrees with the model there within 0.5%. A single-bit miss on transistors is 3% to
+6% later. Its matchline is still falling when the strobe arrives, and the clocked sense stage switches more slowly
+on it than the model's fixed latch delay, which was taken with the matchline already low.
+
+The planted fault fault_circuit_model (tests/faults/narrow_search_driver.patch, in signoff/cam_row.toml) draws the
+search-line pull-ups at 0.20 um for 2.00 um. The replica's own copy of the driver keeps its width, so every row's
+matchline falls later against the strobe. At tt (``signoff sim`` on a patched copy, extracted row, no mismatch)
+strobe.margin_ps falls from 308 ps to -83 ps, and strobe_margin catches it. The model moves with it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench at tt
+     - Without the slip
+     - With it
+   * - model_miss_margin_mv (single-bit-miss matchline below the trip point at the strobe)
+     - 314.9 mV
+     - -35.3 mV
+   * - model_delay_1_ns
+     - 1.059 ns
+     - 0.845 ns
+   * - sbm_delay_ns (transistors)
+     - 1.100 ns
+     - 1.129 ns
+   * - delay_error_pct
+     - 3.7%
+     - 25.1%
+
+A negative miss margin means the model sees the row's matchline still above the trip point when the strobe opens
+the latches, as the transistors do. The search delay barely moves, because it is timed from the row's own,
+later, search-line edge, so search_delay alone would not catch the slip. Where the row rather than the strobe sets
+the delay, the model is 25% fast, for the reason given above for a single-bit miss.
+
+Sequencer
+---------
+
+benches/run_logic.py has Yosys write a netlist of rtl/cam_ctrl.sv on the kit cells, OpenSTA write an SDF of it from
+the fast (1.32 V, -40 C) and the slow (1.08 V, 125 C) Liberty, and Icarus run the bench with the kit cells' Verilog
+models and ``-gspecify``. Generate-block instances are renamed on the way, because Icarus's SDF reader can't reach
+cells inside generate scopes. The precharge delay is shortest at the fast Liberty, and the input latches close
+latest after the rising edge at the slow one, so logic_bench runs at both. The reset test runs at the slow one,
+where the reset has least time to act.
+
+logic_bench (benches/logic_bench.sv) drives cam_ctrl from host registers 1 ns after each rising edge at 50 MHz. A
+behavioural array stores the words written while wr and a word select are high, takes the key at the rising edge
+of gclk, gives each of its 16 rows a cam_model instance for the flag (typical parameters from
+tests/cases/cam_model_tt.params), and fires the sense amplifiers at sae on bitlines that exist only while the
+precharge is off. The bench writes, searches exact and with a single-bit miss, reads, enters retention in an idle
+cycle with the clock running and stopped, and releases with a search and a write held from the release. It
+checks every cycle that no srch, wr, sae or word select leaves the sequencer while ready is low or pd is high,
+that pre_b falls at least 0.5 ns after clk falls, and that flags and rdata are right. In the run of 2026-12-24 it
+reported no failure, with the least precharge delay 0.730 ns at the fast Liberty and 1.860 ns at the slow. It
+takes about 14 s.
+
+Not covered there: Icarus runs none of the kit models' timing checks, so latch setup, hold and recovery are not
+checked, and the outputs carry no load. The ready flop's reset-to-output arc keeps zero delay, because its D and
+RESET_B share one net, which Icarus merges. The bench also showed gclk falling 70 ps (fast) to 260 ps (slow)
+before srch, wr and the word selects, so the drivers' latches open a little before the pulses end. The bench takes
+the key and data at the rising edge of gclk and leaves that race to the whole-macro benches, which drive the real
+loads and found every flag and word right at every corner.
+
+The planted fault fault_logic (tests/faults/precharge_undelayed.patch) starts the precharge from the undelayed
+clock. In a patched copy logic_bench reported 306 failures: pre_b falling 0.14 ns (fast) or 0.38 ns (slow) after
+clk, reads that sense bitlines already being precharged, and false hits.
+
+flow/run_flow.py runs the stock flow of $FLOW_HOME on cam_ctrl with both Liberty corners in one session, under
+build/flow/, in about 70 s on two cores. The SDC (flow/cam_ctrl.sdc) sets a 20 ns clock, the inputs 1 ns after the
+rising edge (pd up to 3 ns), the loads of the blocks each output drives, and a 5% derate (``set_timing_derate``).
+Every cell and net is marked dont_touch, because the netlist must stay the one that the transistor benches
+simulate. The timer would take the stretched clock's delayed path for its falling edge too, a false hold failure
+of -0.59 ns at the slow corner, so the SDC disables that arc. The latch opening is then timed early, which
+understates the fast corner's hold slack. The first run found a fanout of 11 on the ready flop, which led to the
+latch-reset buffer (see the design failures). With it, the run of 2026-12-24 reported no routing or antenna
+violation and a worst slack of 0.609 ns at the slow corner and 0.256 ns at the fast one, both hold.
 
 Strobe cost
 -----------

@@ -138,3 +138,22 @@ the macro. The time went into the sparse solver, not into the devices. In an 8 n
 matrix factorisation took 2.7 s at tt and 53 s at sf for the same number of iterations. ngspice here defaults to
 Sparse 1.3, whose pivot order fills in badly on the whole macro at those corners. Every deck now selects KLU,
 which took the same start at sf from 142 s to 39 s.
+
+Sequencer fanout over the kit's limit
+-------------------------------------
+
+The first run of the stock OpenROAD flow on cam_ctrl (``python3 flow/run_flow.py``, 2026-12-24) reported a fanout
+violation on the ready flop: ready_q drove 11 inputs, and the kit's cells allow 8. The seven input latches took
+their reset from it directly. Because every kit cell of the sequencer is kept as written, the flow could not
+buffer it. rtl/cam_ctrl.sv now gives the latch resets a buffer of their own (u_latch_reset), and the rerun of the
+flow reports no fanout violation. The whole-macro benches of the final CI run cover the changed netlist.
+
+Model fast where the row sets the delay
+---------------------------------------
+
+The real-number model takes the latch delay from a search that misses in every bit, where the matchline is
+already low when the strobe opens the latch. With the planted narrow search-line driver, the row's own crossing
+comes after the strobe, and the model's single-bit-miss delay came out 25% short of the transistors' at tt (model
+bench on a patched copy, extracted row). The clocked sense stage switches more slowly on a matchline that is still
+falling. The same effect makes the model 3% to 6% fast for a single-bit miss in the design as it is. It was left
+in, because the strobe sets the delay at every corner of the design and the agreement row is met with room.

@@ -47,7 +47,7 @@ module cam_ctrl (
 
   wire clock, clock_n, clock_late, clock_later, clock_active;
   wire stretch, stretch_n;
-  wire ready_q;
+  wire ready_q, latch_reset_n;
   wire search_q, write_q, read_q;
   wire [3:0] addr, addr_q, addr_n;
   wire access_gate, search_gate, read_gate;
@@ -78,14 +78,16 @@ module cam_ctrl (
 
   // Input latches
   // Held in reset while ready is low, so an enable held over the release is taken at the first
-  // rising edge with ready high, and every gate below is closed in retention.
+  // rising edge with ready high, and every gate below is closed in retention. Their seven resets
+  // get a buffer of their own, because the kit's cells allow a fanout of 8.
   assign addr = {addr3, addr2, addr1, addr0};
-  sg13g2_dllrq_1 u_search_latch (.Q(search_q), .D(search_en), .GATE_N(stretch), .RESET_B(ready_q));
-  sg13g2_dllrq_1 u_write_latch (.Q(write_q), .D(write_en), .GATE_N(stretch), .RESET_B(ready_q));
-  sg13g2_dllrq_1 u_read_latch (.Q(read_q), .D(read_en), .GATE_N(stretch), .RESET_B(ready_q));
+  sg13g2_buf_1 u_latch_reset (.X(latch_reset_n), .A(ready_q));
+  sg13g2_dllrq_1 u_search_latch (.Q(search_q), .D(search_en), .GATE_N(stretch), .RESET_B(latch_reset_n));
+  sg13g2_dllrq_1 u_write_latch (.Q(write_q), .D(write_en), .GATE_N(stretch), .RESET_B(latch_reset_n));
+  sg13g2_dllrq_1 u_read_latch (.Q(read_q), .D(read_en), .GATE_N(stretch), .RESET_B(latch_reset_n));
 
   for (i = 0; i < 4; i++) begin : g_addr
-    sg13g2_dllrq_1 u_latch (.Q(addr_q[i]), .D(addr[i]), .GATE_N(stretch), .RESET_B(ready_q));
+    sg13g2_dllrq_1 u_latch (.Q(addr_q[i]), .D(addr[i]), .GATE_N(stretch), .RESET_B(latch_reset_n));
     sg13g2_inv_1 u_inv (.Y(addr_n[i]), .A(addr_q[i]));
   end
 

@@ -1,0 +1,298 @@
+cam16x16 datasheet
+==================
+
+cam16x16 is a binary content-addressable memory of 16 words by 16 bits, a hard macro on IHP SG13G2 built from
+sg13_lv devices. It is the device-address filter of a wearable radio. A search compares a 16-bit key with every
+stored word at once and raises one match flag for each word that equals it. Words are written and read back like
+a small SRAM. Between radio bursts the macro sits in retention: the periphery is switched off behind a PMOS header,
+and the array's latch ground (vvss) is lifted by a diode-connected footer, which cuts the array's leakage while
+every cell keeps its bit. It runs from 1.08 to 1.32 V over -20 to 85 C at up to 50 MHz.
+
+Every figure below names the run that made it and the view it comes from: the real-number model, the schematic
+(hand-written transistor netlists and the sequencer on kit cells, with estimated wire loads), or the extracted
+layout of the drawn word row. Unless a figure says otherwise, transistor figures come from the ``.ci/run`` of
+commit 33ec34c on a fresh clone (2026-12-24), which ran ``signoff run`` on both configurations, and model figures
+from ``signoff sim signoff/cam16x16.toml model --corner C`` at each corner (2026-12-24). The word row, the replica
+row included, is simulated from its extracted netlist in every bench that holds it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 6 8 68
+
+   * - Port
+     - Dir
+     - Width
+     - Description
+   * - clk
+     - in
+     - 1
+     - Clock, up to 50 MHz. Gated by pd at the input (clk OR pd), so it may run or stop in retention.
+   * - pd
+     - in
+     - 1
+     - Power-down, changed within 3 ns after a rising edge, in a cycle with no operation. High enters retention at
+       once. Its release is sampled at the next falling edge.
+   * - search_en, write_en, read_en
+     - in
+     - 1 each
+     - Operation of the cycle. Write wins over read, and read over search.
+   * - addr
+     - in
+     - 4
+     - Word for write and read.
+   * - key
+     - in
+     - 16
+     - Search key.
+   * - wdata
+     - in
+     - 16
+     - Write data.
+   * - match
+     - out
+     - 16
+     - High where the word equals the key. A flag changes at most once in a search, when the replica strobe opens
+       the flag latches, and holds until the next search. Low in retention and until the first search after
+       wake-up.
+   * - rdata
+     - out
+     - 16
+     - Word read, captured by the column sense amplifiers at the falling edge of a read and held until the next
+       read. Low in retention and until the first read after wake-up.
+   * - ready
+     - out
+     - 1
+     - Rises at the falling edge where the release of pd is sampled, and falls at once when pd rises.
+   * - vdd, vss
+     - supply
+     -
+     - 1.08 to 1.32 V.
+
+Operation
+---------
+
+Every input is captured in a latch that is transparent in the low phase and closes at the rising edge. Inputs must
+be set up before the rising edge and may change just after it. The testbenches drive them 1 ns after the rising
+edge, as a host register would.
+
+**Search.** In the low phase every matchline is precharged to vvdd. At the rising edge the search-line drivers
+raise SL or SLB of each column, and every cell whose bit differs opens a path from its matchline to ground. A
+seventeenth word row, the replica, always has exactly one such path and a little extra capacitance. When its
+matchline has fallen, the strobe opens all 16 flag latches at once, so a row's flag moves once and only after its
+matchline has had the time of the slowest single-bit miss. At the falling edge the search lines fall and the
+latches close. Precharge starts from a copy of the falling edge delayed by about two kit delay cells, so a
+discharged matchline is never latched as a match.
+
+**Write and read.** A write raises the addressed word line in the high phase while the write drivers pull BL or
+BLB of every column low. A read raises the word line on bitlines precharged to vdd, and at the falling edge the
+latch-type sense amplifier of each column fires and holds rdata. Both take the whole word.
+
+**Ready handshake.** ready is low in retention and rises at the falling edge where the release of pd is sampled.
+An operation may be held from the release: it is ignored while ready is low and taken at the first rising edge
+with ready high. An example at 50 MHz: pd falls 1 ns after a rising edge, ready rises at the next falling edge
+9 ns later, and the search held on search_en is carried out in the cycle that starts 10 ns after that.
+
+Timing
+------
+
+The corners are those of the specification. ss and ff also take the kit's worst- and best-case resistors and
+capacitors. Search-line edge to flag is the single-bit-miss delay of one word row (the row_search bench): from the
+missing bit's search line at half supply to the falling flag at half supply, with the row and the replica
+extracted, at both temperature ends of every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - 
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Supply, temperature of the corner
+     - 1.20 V, 27 C
+     - 1.08 V, -20 C
+     - 1.32 V, 85 C
+     - 1.08 V, -20 C
+     - 1.08 V, 85 C
+   * - Search-line edge to flag, single-bit miss, at -20 / 85 C (extracted row)
+     - 1.095 / 1.115 ns
+     - 1.953 / 1.890 ns
+     - 0.708 / 0.747 ns
+     - 1.518 / 1.461 ns
+     - 1.421 / 1.404 ns
+   * - Search-line edge to strobe, at -20 / 85 C (extracted row)
+     - 0.762 / 0.768 ns
+     - 1.374 / 1.310 ns
+     - 0.494 / 0.516 ns
+     - 1.058 / 1.000 ns
+     - 1.003 / 0.984 ns
+   * - Search-line edge to flag, single-bit miss, at the corner's temperature (model)
+     - 1.059 ns
+     - 1.875 ns
+     - 0.714 ns
+     - 1.432 ns
+     - 1.360 ns
+   * - Release of pd to the first correct search (schematic, extracted rows)
+     - 20.95 ns
+     - 22.24 ns
+     - 20.38 ns
+     - 21.55 ns
+     - 21.53 ns
+   * - vvdd droop at the search-line edge, worse of -20 / 85 C (extracted row)
+     - 44.6 mV
+     - 39.8 mV
+     - 48.1 mV
+     - 39.4 mV
+     - 39.0 mV
+
+The specification allows 3.0 ns of search delay and 40 ns of wake-up. The whole-macro bench (macro) checks every
+flag 9.5 and 19.5 ns after the rising edge of each search, and every rdata bit 4.0 and 9.5 ns after the falling
+edge of each read, at every corner. It found no wrong flag or bit. At tt the flag of a single-bit miss falls about 1.35 ns
+after the clock's rising edge at the row benches' control buffers (the flag_glitch bench, see the first plot).
+
+.. figure:: search_waves.png
+
+   Matchline, replica matchline, strobe and flag of an exact search and a single-bit miss on bit 15, the bit
+   farthest from the sense. ``signoff sim signoff/cam16x16.toml flag_glitch --corner tt`` (extracted rows), plotted
+   by plots/search_waves.py.
+
+The real-number model (rtl/cam_model.sv) reproduces the transistors' single-bit-miss delay within 3.1% to 5.6% at
+the five corners, against 15% allowed. Its delay is flat from one mismatching bit on, because the strobe sets it,
+and the transistors' is flat from two bits on.
+
+.. figure:: model_delay.png
+
+   Search delay against the number of mismatching bits, the model beside the extracted row, at every corner.
+   ``signoff sim signoff/cam16x16.toml model --corner C``, plotted by plots/model_delay.py.
+
+Retention and wake-up
+---------------------
+
+pd high acts at once, with nothing clocked. It gates clk off, resets the flags and rdata, clamps every search line,
+word line and output low, opens the header and the footer switch, and holds the bitline precharge on. vvss then
+rises until the diode-connected footer carries exactly the array's leakage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+     - From
+   * - Supply current in retention, clock running
+     - 1.024 uA (limit 1.5 uA)
+     - ff, 1.32 V, 85 C
+     - wake bench, schematic with extracted rows
+   * - Same, at the other corners
+     - 0.130 uA (fs), 0.019 uA (tt), 0.005 uA (sf), under 0.001 uA (ss)
+     - the corner's own temperature
+     - wake bench
+   * - vvss in retention, 40 mismatch samples at every corner and temperature end
+     - 0.250 to 0.411 V
+     - fs, -20 C to sf, 85 C
+     - hold_snm bench, schematic
+   * - Release to the first correct search
+     - 20.4 to 22.2 ns (limit 40 ns)
+     - ff to ss
+     - wake bench
+   * - Least distance of a storage-node pair from the separatrix during wake-up
+     - 528.3 mV
+     - sf
+     - wake bench
+
+The retention bias at sf and 85 C is 11 mV above the 0.40 V that the footer was designed for. The hold SNM row is
+still met there by 155 mV.
+
+.. figure:: retention.png
+
+   Retention current of the array's 272 cells and the bitline precharge from vdd, and vvss, at both temperature
+   ends of every corner, without mismatch. ``signoff sim signoff/cam16x16.toml hold_snm --corner tt,ss,ff,sf,fs
+   --at temp=-20,85 --samples 0``, plotted by plots/retention.py.
+
+.. figure:: wake_nodes.png
+
+   Storage-node pairs of every cell through retention and wake-up against the separatrix q = qb.
+   ``signoff sim signoff/cam16x16.toml wake --corner sf``, plotted by plots/wake_nodes.py.
+
+Margins
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Value
+     - Where
+     - From
+   * - Hold SNM at the retention bias, worst of 40 samples
+     - 245.0 mV (limit 90 mV)
+     - sf, 85 C
+     - hold_snm, schematic
+   * - Read SNM at 1.08 V, worst of 40 samples
+     - 149.0 mV (limit 80 mV)
+     - ff
+     - read_snm, schematic
+   * - Strobe margin: strobe less the row's own sense crossing, single-bit miss on bit 15, mean less 3 sigma of
+       20 samples
+     - 220.4 ps (own limit 55 ps)
+     - tt
+     - strobe, extracted rows (cam_row configuration)
+   * - Matching matchline above the sense trip point at the strobe, and single-bit-miss matchline below it
+     - 465 to 529 mV, and 258 to 325 mV
+     - sf is the least of both
+     - model
+   * - Flag crossings where a flag must hold, in every order of match and miss and after iso
+     - 0
+     - every corner
+     - flag_glitch, extracted row
+
+.. figure:: butterflies.png
+
+   Hold butterflies at the retention bias (sf, 85 C) and read butterflies (ff, 1.08 V) of the 40 mismatch
+   samples. ``signoff sim signoff/cam16x16.toml hold_snm --corner sf --at temp=85 --samples 40`` and ``read_snm
+   --corner ff --at vdd=1.08 --samples 40``, plotted by plots/butterflies.py.
+
+Power
+-----
+
+Searches at 1.2 V and 50 MHz draw 177 uW at tt (the macro bench's 32 search cycles, schematic with extracted rows),
+against 300 uW allowed. The retention current is given above.
+
+Sequencer
+---------
+
+cam_ctrl (rtl/cam_ctrl.sv) is written from 60 kit standard cells and sits on the always-on vdd. Its self-checking
+bench (``python3 benches/run_logic.py bench``) runs it in Icarus with the kit cells' delays from the fast and the
+slow Liberty, written by OpenSTA, around a behavioural array whose 16 flags come from rtl/cam_model.sv with the
+typical parameters. It writes, searches and reads, enters and leaves retention with an operation held from the
+release, and checks that no pulse or word select leaves the sequencer while ready is low or pd is high, that the
+precharge starts at least 0.5 ns after the falling edge of clk, and that flags and rdata are right. It reported no
+failure, and the least precharge delay was 0.73 ns (fast Liberty) and 1.86 ns (slow). The reset test (``python3
+benches/run_logic.py reset``) holds pd high from time zero and found no unknown output. The kit's stock OpenROAD
+flow (``python3 flow/run_flow.py``) places and routes it with the slow and fast Liberty corners in one run and a 5%
+derate. It routed with no violation, and its worst slack was 0.609 ns at the slow corner and 0.256 ns at the fast
+one, both set by hold. All three ran on 2026-12-24.
+
+In these runs gclk leaves the sequencer 70 ps (fast Liberty) to 260 ps (slow) before srch, wr and the word selects
+fall, with no output load. The drivers' key and data latches therefore open a little before the pulses end. The
+logic bench takes the key and data at the rising edge of gclk and leaves that race to the transistor benches,
+which drive the real loads. The whole-macro benches found every flag and word right at every corner.
+
+The drawn row
+-------------
+
+.. figure:: cam_row.png
+
+   The drawn word row (layout/cam_row.py, plotted by layout/plot_row.py).
+
+The word row is 78.9 um by 3.9 um: 16 cells of 2.8 um by 3.9 um, two tap columns, and the matchline sense at the
+end next to bit 0. It has no DRC error and matches its schematic in LVS. The extracted matchline wiring is 26.1 fF,
+and the whole matchline, devices included, is 47 fF in the model bench's sweep at tt. The farthest N+ area from a
+substrate tie lies 19.1 um away, against the 20 um of the kit's latch-up rule. The replica row is a second
+instance of the same drawn row. The array, the column periphery, ml_strobe and the sequencer are not drawn as
+one macro.
