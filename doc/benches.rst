@@ -160,8 +160,9 @@ The model bench takes every parameter from runs of the corner's own netlist, wit
 
 A compare path can only sink current from the matchline, more as its search line rises, so the bench stops with an
 error where the measured table shows otherwise (a swapped sign), and the model refuses such a file as well.
-tests/test_model.py checks the model on an RC discharge of known delay (within 1%), the file reader on a
-missing, a garbled and a cut file, and the sweep arithmetic on a resistor and capacitor of known value.
+tests/test_model.py checks the model in Icarus on an RC discharge of known delay (within 1%), the model and the
+Python reader on missing, garbled, cut or incomplete files and on a swapped sign of the compare current, and the
+sweep arithmetic on a resistor and capacitor of known value.
 
 The model's single-bit-miss delay against the transistors', from ``signoff sim signoff/cam16x16.toml model
 --corner C`` at each corner (extracted row, the corner's own temperature):
