@@ -165,7 +165,8 @@ Python reader on missing, garbled, cut or incomplete files and on a swapped sign
 sweep arithmetic on a resistor and capacitor of known value.
 
 The model's single-bit-miss delay against the transistors', from ``signoff sim signoff/cam16x16.toml model
---corner C`` at each corner (extracted row, the corner's own temperature):
+--corner C`` at each corner (extracted row, the corner's own temperature). The CI run of commit 2fd236f gave the
+same delay errors:
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +216,8 @@ on it than the model's fixed latch delay, which was taken with the matchline alr
 The planted fault fault_circuit_model (tests/faults/narrow_search_driver.patch, in signoff/cam_row.toml) draws the
 search-line pull-ups at 0.20 um for 2.00 um. The replica's own copy of the driver keeps its width, so every row's
 matchline falls later against the strobe. At tt (``signoff sim`` on a patched copy, extracted row, no mismatch)
-strobe.margin_ps falls from 308 ps to -83 ps, and strobe_margin catches it. The model moves with it:
+strobe.margin_ps falls from 308 ps to -83 ps. In the CI run of commit 2fd236f strobe_margin caught it at
+-190 ps (mean less 3 sigma of 20 samples at tt). The model moves with it:
 
 .. list-table::
    :header-rows: 1
@@ -350,14 +352,50 @@ together (the figure cam_row.wiring_fF).
 Run time
 --------
 
-The whole ``.ci/run`` on a fresh clone of commit 4ac854a, with an empty HOME and a read-only copy of the shared
-documents beside it, took 2,779 s (46 minutes) of wall time on 8 cores and exited 0. Both configurations run side
-by side. signoff/cam_row.toml (DRC, LVS, extraction, row_search, strobe, layout_rules and its two faults) ended
-SIGNOFF PASS within the first 10 minutes, and signoff/cam16x16.toml ended SIGNOFF OPEN after 2,760 s of its
-spec check. The wall time of each run in that CI run, taken from its deck and log files, which is close to its
-CPU time because every ngspice run has one thread (the machine was fully loaded, so a quiet machine is faster).
-A second ``.ci/run`` the same way, on commit 33ec34c, which changed only comments in spice/, took 2,836 s and gave
-the same figures. The runs of the first one:
+The whole ``.ci/run`` on a fresh clone of commit 2fd236f, with an empty HOME and a read-only copy of the shared
+documents beside it, took 3,001 s (50 minutes) of wall time on 8 cores and exited 0. Both configurations run side
+by side and both ended SIGNOFF PASS, with signoff/pending empty. signoff/cam_row.toml (DRC, LVS, extraction,
+row_search, strobe, layout_rules and its three faults, 396 s of them) finished within the first half hour, and
+signoff/cam16x16.toml spent 2,961 s in its spec check and 17 s in its fault. Its runs, timed from the files each one
+wrote, close to CPU time because every ngspice run has one thread (the machine was fully loaded, so a quiet machine
+is faster):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run
+     - All runs
+   * - macro
+     - 5
+     - 35 min
+     - 171 min
+   * - wake
+     - 5
+     - 9 min
+     - 44 min
+   * - wake_write
+     - 5
+     - 9 min
+     - 46 min
+   * - entry
+     - 5
+     - 3 min
+     - 14 min
+   * - model
+     - 5
+     - 132 s
+     - 10 min
+   * - logic_bench, logic_reset, flow
+     - 1 each
+     - 13 s, 1 s, 60 s
+     - 74 s
+
+The earlier runs of the drawn row, before the model and the sequencer's benches, follow. The ``.ci/run`` of commit
+4ac854a took 2,779 s (46 minutes), with signoff/cam_row.toml at SIGNOFF PASS within its first 10 minutes and
+signoff/cam16x16.toml at SIGNOFF OPEN after 2,760 s of its spec check. A second ``.ci/run`` the same way, on commit
+33ec34c, which changed only comments in spice/, took 2,836 s and gave the same figures. The runs of the first one:
 
 .. list-table::
    :header-rows: 1

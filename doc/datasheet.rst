@@ -10,9 +10,8 @@ every cell keeps its bit. It runs from 1.08 to 1.32 V over -20 to 85 C at up to 
 
 Every figure below names the run that made it and the view it comes from: the real-number model, the schematic
 (hand-written transistor netlists and the sequencer on kit cells, with estimated wire loads), or the extracted
-layout of the drawn word row. Unless a figure says otherwise, transistor figures come from the ``.ci/run`` of
-commit 33ec34c on a fresh clone (2026-12-24), which ran ``signoff run`` on both configurations, and model figures
-from ``signoff sim signoff/cam16x16.toml model --corner C`` at each corner (2026-12-24). The word row, the replica
+layout of the drawn word row. Unless a figure says otherwise, transistor and model figures come from the ``.ci/run`` of
+commit 2fd236f on a fresh clone (2026-12-24), which ran ``signoff run`` on both configurations. The word row, the replica
 row included, is simulated from its extracted netlist in every bench that holds it.
 
 Ports
@@ -138,7 +137,7 @@ extracted, at both temperature ends of every corner.
      - 1.432 ns
      - 1.360 ns
    * - Release of pd to the first correct search (schematic, extracted rows)
-     - 20.95 ns
+     - 20.96 ns
      - 22.24 ns
      - 20.38 ns
      - 21.55 ns
@@ -185,7 +184,7 @@ rises until the diode-connected footer carries exactly the array's leakage.
      - Where
      - From
    * - Supply current in retention, clock running
-     - 1.024 uA (limit 1.5 uA)
+     - 1.030 uA (limit 1.5 uA)
      - ff, 1.32 V, 85 C
      - wake bench, schematic with extracted rows
    * - Same, at the other corners

@@ -33,8 +33,9 @@ First review
      - Serious
      - ML and bitline precharge start from a copy of the falling edge delayed by two kit delay cells. The sense
        amplifier's inputs are gates, so it is isolated once it fires, and the flag latch closes with the search pulse.
-     - macro bench at every corner (function rows): no wrong flag or bit. The planted fault without the delay is
-       not built yet.
+     - macro bench at every corner (function rows): no wrong flag or bit. logic_bench checks that pre_b falls at
+       least 0.5 ns after clk (0.73 ns at the fast Liberty), and catches the planted fault fault_logic, which
+       starts the precharge without the delay, with 306 failures (CI run of commit 2fd236f).
    * - 3
      - ready and the clamps followed the release of pd at the next rising edge, with vvdd half up and the MLs low.
      - Serious
@@ -192,8 +193,9 @@ in the testbench notes.
    * - 20
      - A model that integrates one ML and flags at its own crossing is 21 to 30% off the strobed transistors.
      - Serious
-     - The model will integrate the replica too, and flag at the later of the row's crossing and the strobe.
-     - Not built yet: the model and its model_agreement row are in the pending list.
+     - The model integrates the replica too, and flags at the later of the row's crossing and the strobe.
+     - model bench (model_agreement row): 3.1% to 5.6% from the extracted row over the five corners, worst at sf
+       (CI run of commit 2fd236f).
    * - 21
      - 20 transient samples a corner test 20 of 512 compare pairs, so a margin of 3 sigma passes most of the time
        while half the macros have a pair slower than their replica.

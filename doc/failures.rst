@@ -146,7 +146,8 @@ The first run of the stock OpenROAD flow on cam_ctrl (``python3 flow/run_flow.py
 violation on the ready flop: ready_q drove 11 inputs, and the kit's cells allow 8. The seven input latches took
 their reset from it directly. Because every kit cell of the sequencer is kept as written, the flow could not
 buffer it. rtl/cam_ctrl.sv now gives the latch resets a buffer of their own (u_latch_reset), and the rerun of the
-flow reports no fanout violation. The whole-macro benches of the final CI run cover the changed netlist.
+flow reports no fanout violation. The whole-macro benches of the CI run of commit 2fd236f ran on the changed
+netlist and met every row, with the retention current at ff up from 1.024 uA to 1.030 uA.
 
 Model fast where the row sets the delay
 ---------------------------------------

@@ -32,14 +32,16 @@ lifted by a diode-connected footer, and it wakes to a correct search well within
 ## Results
 
 Only `signoff run` on each configuration in signoff/ signs the design off, and only its last line SIGNOFF PASS
-means signed off. Until the rows of signoff/pending are closed, its verdict is SIGNOFF OPEN.
+means signed off. While signoff/pending lists a row, the verdict is at best SIGNOFF OPEN.
 
-All figures below come from the two `signoff run`s inside one `.ci/run` on a fresh clone of commit 4ac854a
-(2026-12-24). signoff/cam_row.toml ended SIGNOFF PASS and signoff/cam16x16.toml SIGNOFF OPEN, with only the rows
-of signoff/pending open. The word row is drawn: every bench that holds cam_row, the replica row included, simulates
-its extracted netlist (capacitance only), and the rows marked "extracted row" below come from those benches. The
-other blocks are hand-written transistor netlists and the sequencer is the kit's standard cells, with estimated
-wire loads, which signoff reports as "met on the schematic". Nothing comes from the model yet.
+All figures below come from the two `signoff run`s inside one `.ci/run` on a fresh clone of commit 2fd236f
+(2026-12-24). signoff/cam_row.toml ended SIGNOFF PASS and signoff/cam16x16.toml SIGNOFF PASS, and signoff/pending is
+empty. The word row is drawn: every bench that holds cam_row, the replica row included, simulates its extracted
+netlist (capacitance only), and the rows marked "extracted row" below come from those benches. The other blocks are
+hand-written transistor netlists and the sequencer is the kit's standard cells, with estimated wire loads, which
+signoff reports as "met on the schematic". The model row compares the real-number model (rtl/cam_model.sv), with
+parameters measured in the same run, against the extracted row. The sequencer's rows come from its RTL in Icarus
+and from the stock OpenROAD flow.
 
 | Row | Limit | Worst figure | Where | From |
 |---|---|---|---|---|
@@ -50,7 +52,7 @@ wire loads, which signoff reports as "met on the schematic". Nothing comes from 
 | hold_snm | at least 90 mV, worst of 40 samples at the retention bias | 245.0 mV | sf, 85 C | schematic |
 | hold_snm_worst256 | at least 70 mV, mean less 3 sigma of 40 samples (stretch) | 245.2 mV | sf, 85 C | schematic |
 | read_snm | at least 80 mV, worst of 40 samples at 1.08 V | 149.0 mV | ff | schematic |
-| retention_current | at most 1.5 uA, ff and 85 C | 1.024 uA | ff | schematic, extracted rows |
+| retention_current | at most 1.5 uA, ff and 85 C | 1.030 uA | ff | schematic, extracted rows |
 | wake | at most 40 ns from release to the first correct search | 22.2 ns | ss | schematic, extracted rows |
 | wake_errors | no wrong flag or bit after wake-up | 0 | all five corners | schematic, extracted rows |
 | wake_separatrix | at least 0 mV from the separatrix | 528.3 mV | sf | schematic, extracted rows |
@@ -72,8 +74,12 @@ wire loads, which signoff reports as "met on the schematic". Nothing comes from 
 | wide_spacing_margin (own) | at least 0 um beside wide metal | at least 1.0 um (no wide line with a neighbour within 1 um) | drawn row | layout |
 | DRC, LVS | zero DRC errors and an LVS match of the drawn row | 0 errors, match | drawn row | layout |
 
-Both planted faults of the drawn row are caught in the same run: a contact left out of one cell's cross-coupling
-(LVS fails) and the strobe gate's replica input tied high (strobe_margin falls to -523 ps at tt).
+All four planted faults are caught in the same run. In the drawn row, a contact left out of one cell's
+cross-coupling fails LVS. The strobe gate's replica input tied high drops strobe_margin to -523 ps at tt, and the
+search-line pull-ups drawn at 0.20 um for 2.00 um (fault_circuit_model) drop it to -190 ps. The same slip, run
+through the model bench on a patched copy at tt, moves the model's miss margin at the strobe from 315 mV to -35 mV
+(doc/benches.rst). In the sequencer, a precharge started from the undelayed falling edge (fault_logic) gives 306
+failures in logic_bench.
 
 The cell margins behind the two SNM rows, smallest lobe or smallest zero over every sample of the same run:
 
