@@ -291,7 +291,7 @@ The drawn row
 
 The word row is 78.9 um by 3.9 um: 16 cells of 2.8 um by 3.9 um, two tap columns, and the matchline sense at the
 end next to bit 0. It has no DRC error and matches its schematic in LVS. The extracted matchline wiring is 26.1 fF,
-and the whole matchline, devices included, is 47 fF in the model bench's sweep at tt. The farthest N+ area from a
+and the whole matchline, devices included, is 47 fF in the model bench's sweep of the extracted row at tt. The farthest N+ area from a
 substrate tie lies 19.1 um away, against the 20 um of the kit's latch-up rule. The replica row is a second
 instance of the same drawn row. The array, the column periphery, ml_strobe and the sequencer are not drawn as
 one macro.

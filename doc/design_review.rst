@@ -207,10 +207,10 @@ in the testbench notes.
      - The CI plan undercounted its core-minutes, and a precharge-delay fault on the function row would rerun five
        whole-macro runs.
      - Serious
-     - Every fault is aimed at a short bench: the layout fault at LVS, the strobe fault at strobe_margin, and the
-       precharge-delay fault will be aimed at the sequencer's self-checking bench.
-     - CI wall time recorded in the testbench notes: 46 minutes for commit 4ac854a, with the layout fault caught by
-       LVS and the strobe fault by strobe_margin
+     - Every fault is aimed at a short bench: the layout fault at LVS, the strobe fault and the model's circuit
+       fault at strobe_margin, and the precharge-delay fault at the sequencer's self-checking bench.
+     - CI wall time recorded in the testbench notes: 50 minutes for commit 2fd236f, with all four faults caught
+       (the fault check took 396 s in the cam_row configuration and 17 s in the macro's)
    * - 23
      - Doubling the 33 um header still leaves about 81 mV at ff, and 90 um exceeds the first header budget.
      - Minor

@@ -88,18 +88,19 @@ def halves_deck(header, netlist, seed, vvss, supply):
 # running
 
 def simulate(folder, name, text):
-    """Write NAME.sp into the run folder and run it; ngspice's output goes to NAME.log."""
+    """Write NAME.sp into the run folder and run it; ngspice's output goes to NAME.log, whose text is returned."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
-    errors = [line for line in log.read_text().splitlines()
-              if re.match(r"\s*error\b", line, re.IGNORECASE)]
+    text = log.read_text()
+    errors = [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         first = errors[0].strip() if errors else f"exit status {result.returncode}"
         raise BenchError(f"{log}: ngspice failed: {first}")
+    return text
 
 
 def read_raw(path):

@@ -16,6 +16,7 @@ import numpy as np
 from benches.gen_row_benches import BITS, REPLICA, WORD, fixture, stored_state
 from measure import model_params
 from measure.function_post import MeasureError, read_waves, signal
+from measure.hold_bench import BenchError, simulate
 from measure.model_params import ParameterError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,10 +33,6 @@ TIMING_STOP = 136.0
 MASKS = {2: 0x1008, 4: 0x1089}  # as in benches/model_bench.sv, every one holding the bit of row_search
 
 
-class BenchError(Exception):
-    """A deck can't be written, a simulation failed, or its output can't be read."""
-
-
 def kit_cells():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -44,21 +41,6 @@ def kit_cells():
     if not path.is_file():
         raise BenchError(f"{path}: no such file")
     return path
-
-
-def simulate(folder, name, text):
-    """Write NAME.sp into the run folder and run it; ngspice's output goes to NAME.log."""
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    errors = [line for line in text.splitlines() if re.match(r"\s*error\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        first = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise BenchError(f"{log}: ngspice failed: {first}")
-    return text
 
 
 def measures(text, names, source):
