@@ -356,7 +356,9 @@ The whole ``.ci/run`` on a fresh clone of commit 2fd236f, with an empty HOME and
 documents beside it, took 3,001 s (50 minutes) of wall time on 8 cores and exited 0. Both configurations run side
 by side and both ended SIGNOFF PASS, with signoff/pending empty. signoff/cam_row.toml (DRC, LVS, extraction,
 row_search, strobe, layout_rules and its three faults, 396 s of them) finished within the first half hour, and
-signoff/cam16x16.toml spent 2,961 s in its spec check and 17 s in its fault. Its runs, timed from the files each one
+signoff/cam16x16.toml spent 2,961 s in its spec check and 17 s in its fault. A second ``.ci/run`` the same way, on commit
+bbeea57, in which the model bench runs its decks through the hold bench's ngspice runner and otherwise only
+documents changed, took 3,123 s, exited 0 with both configurations at SIGNOFF PASS, and gave the same figures. Its runs, timed from the files each one
 wrote, close to CPU time because every ngspice run has one thread (the machine was fully loaded, so a quiet machine
 is faster):
 
