@@ -60,7 +60,7 @@ layout-png: layout
 
 # crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss ff_low ff_wcs ss_bcs
-CROSSING_BENCHES := row_search strobe flag_glitch hold_snm read_snm wake_write
+CROSSING_BENCHES := row_search strobe flag_glitch hold_snm read_snm macro
 
 .PHONY: crossings
 

@@ -1,6 +1,6 @@
 """The hold_snm bench: the array's retention operating point, then the margins of two fresh halves at its vvss.
 
-We run the two apart because a sweep in the array's deck would solve all 2,600 devices again at every point.
+We run the two apart because a sweep in the array's deck would solve the whole array again at every point.
 """
 
 import os
@@ -27,14 +27,86 @@ class BenchError(Exception):
 
 # decks
 
+# In retention the match and search lines sit at 0 V. Every search device then has all its
+# terminals there, and so has the data device of a half whose q is low, its gate at vvss. They
+# carry next to nothing (leaving out the 272 low data devices moved vvss by 0.004 mV at tt and
+# 85 C), so the array goes without them: 816 of its 2,777 kit transistors, which ngspice would
+# otherwise parse with six model cards each. Each one leaves a capacitor behind that takes its
+# mismatch draws, 24 for a kit transistor (four on each of its six instance lines, taken or not),
+# so every other device draws what it does in the full cell.
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+DRAWS_PER_MOS = 24
+
+
+def subcircuit(text, name):
+    """The lines of subcircuit NAME in a netlist, its .subckt line first, continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    heads = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
+    if len(heads) != 1:
+        raise BenchError(f"{len(heads)} definitions of {name} in the run's cells, expected one")
+    for end in range(heads[0] + 1, len(lines)):
+        if lines[end].lower().startswith(".ends"):
+            return lines[heads[0]:end]
+    raise BenchError(f"{name}: no .ends")
+
+
+def retention_halves(netlist):
+    """hold_half_high and hold_half_low: the run's cam_half less what carries no current in retention."""
+    head, *body = subcircuit(netlist, "cam_half")
+    terminals = [word for word in head.split()[2:] if "=" not in word]
+    if len(terminals) != 9:
+        raise BenchError(f"cam_half has {len(terminals)} terminals, expected 9 (q qb bl wl ml sl vdd vvss vss)")
+    match, search = terminals[4], terminals[5]
+    draws = " + ".join(["agauss(0, 1, 1)"] * DRAWS_PER_MOS)
+
+    high = [head.replace("cam_half", "hold_half_high", 1)]
+    low = [head.replace("cam_half", "hold_half_low", 1)]
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        nodes = []
+        for word in words[1:]:
+            if "=" in word:
+                break
+            nodes.append(word)
+        if not {match, search} & set(nodes):
+            high.append(line)
+            low.append(line)
+            continue
+        if not (words[0][0] in "xX" and nodes[-1] in MOS):
+            raise BenchError(f"cam_half: {words[0]} is on {match} or {search} and is not a kit transistor")
+        placeholder = f"c{words[0]} {nodes[-2]} {nodes[-2]} {{1e-18 + 0 * ({draws})}}"
+        high.append(placeholder if search in nodes else line)
+        low.append(placeholder)
+    return high + [".ends hold_half_high"] + low + [".ends hold_half_low"]
+
+
 def array_deck(header, netlist):
-    """benches/hold_snm.sp with the run's models and cells, and its includes made absolute."""
+    """benches/hold_snm.sp with the run's models, cells and retention halves, and its includes made absolute."""
     if not ARRAY_DECK.is_file():
-        raise BenchError(f"{ARRAY_DECK}: no such deck, run benches/gen_hold_snm.py")
+        raise BenchError(f"{ARRAY_DECK}: no such deck")
+    try:
+        cells = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"{netlist}: {error.strerror}") from None
     title, *body = ARRAY_DECK.read_text().splitlines()
-    includes = [f".include {header}", f".include {netlist}"]
-    body = [re.sub(r"^\.include\s+\.\./", f".include {ROOT}/", line) for line in body]
-    return "\n".join([title] + includes + body) + "\n"
+
+    lines = [title, f".include {header}", f".include {netlist}", *retention_halves(cells)]
+    for line in body:
+        found = re.match(r"\.include\s+(\S+)", line)
+        if found:
+            path = (ARRAY_DECK.parent / found.group(1)).resolve()
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file, run benches/gen_hold_snm.py")
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def halves_deck(header, netlist, seed, vvss, supply):

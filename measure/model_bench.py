@@ -144,12 +144,25 @@ def timing_deck(header, netlist, cells, vth_replica):
 
 
 def row_search_deck(header, netlist, cells):
-    """benches/row_search.sp with the run's models and cells in place of its own includes."""
+    """benches/row_search.sp with the run's models and cells in place of its own includes.
+
+    The deck's generated parts are included beside it in benches/, so they are named by their full path here.
+    """
     if not ROW_SEARCH.is_file():
-        raise BenchError(f"{ROW_SEARCH}: no such deck, run benches/gen_row_benches.py")
+        raise BenchError(f"{ROW_SEARCH}: no such deck")
     title, *body = ROW_SEARCH.read_text().splitlines()
-    body = [line for line in body if not re.match(r"^\.include\s+\.\./spice/", line)]
-    return "\n".join([title, f".include {header}", f".include {netlist}", f".include {cells}"] + body) + "\n"
+    lines = [title, f".include {header}", f".include {netlist}", f".include {cells}"]
+    for line in body:
+        if re.match(r"^\.include\s+\.\./spice/", line):
+            continue
+        part = re.match(r"^\.include\s+(\S+\.inc)\s*$", line)
+        if part:
+            path = ROW_SEARCH.parent / part.group(1)
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file, run benches/gen_row_benches.py")
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 # parameters

@@ -3,7 +3,11 @@
 import math
 import os
 
-import numpy as np
+# numpy's OpenBLAS starts a thread on every core at import, and they spin for a while: about
+# half a CPU second for each run of these scripts, on curves that need no BLAS at all
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 
 class SweepError(Exception):

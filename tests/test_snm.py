@@ -127,6 +127,14 @@ def test_worst_of_n_subtracts_sigma():
     assert worst_of_n(150.0, 15.0, 256) < worst_of_n(150.0, 15.0, 40)
 
 
+def test_numpy_gets_one_blas_thread():
+    environment = {key: value for key, value in os.environ.items() if key != "OPENBLAS_NUM_THREADS"}
+    script = "import os, measure.snm; print(os.environ['OPENBLAS_NUM_THREADS'])"
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.stdout.strip() == "1", result.stderr
+
+
 # sweep files
 
 def write_sweep(path, header, columns):
@@ -281,20 +289,120 @@ def test_missing_node_is_refused():
         hold_bench.retention_figures(point)
 
 
-def test_array_deck_sets_every_cell_and_is_current():
+def test_array_includes_are_current():
     gen_hold_snm.check_pattern()
-    text = gen_hold_snm.deck()
-    with open(os.path.join(ROOT, "benches", "hold_snm.sp")) as handle:
-        assert handle.read() == text
+    for name, text in gen_hold_snm.files().items():
+        with open(os.path.join(ROOT, "benches", name)) as handle:
+            assert handle.read() == text, f"benches/{name} is stale, run benches/gen_hold_snm.py"
+        assert text.splitlines()[0] == gen_hold_snm.MARK
+
+
+def test_array_sets_every_cell_and_the_footer():
+    text = gen_hold_snm.files()["hold_snm_array.inc"]
     nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
-    assert len(nodesets) == 1 + gen_hold_snm.ROWS * gen_hold_snm.BITS
+    assert len(nodesets) == 1 + gen_hold_snm.ROWS * gen_hold_snm.BITS + len(gen_hold_snm.FOOTER_GUESS)
     assert ".nodeset v(xc0_0.qb)=0.3" in nodesets
+    assert ".nodeset v(xc0_1.q)=0.3" in nodesets
+    assert ".nodeset v(xfooter.bias1)=0.03" in nodesets
+
+    # word 0 holds 0x5555: bit 0 stores 1, bit 1 stores 0
+    assert "xc0_0 bl0 blb0 wl0 ml0 sl0 slb0 vdda vvss 0 hold_cell_1" in text
+    assert "xc0_1 bl1 blb1 wl0 ml0 sl1 slb1 vdda vvss 0 hold_cell_0" in text
+    assert "xc16_0 vdda vdda wl16 ml16 sl0 slb0 vdda vvss 0 hold_cell_1" in text
+
+    saved = " ".join(line for line in text.splitlines() if line.startswith(".save")).split()
+    for word in range(gen_hold_snm.ROWS):
+        for bit in range(gen_hold_snm.BITS):
+            for node in gen_hold_snm.storage_nodes(word, bit):
+                assert f"v({node})" in saved
+    assert {"v(vvss)", "v(vdda)", "i(vdda)"} <= set(saved)
 
 
-def test_array_deck_includes_the_run_files():
-    lines = hold_bench.array_deck("/run/header.spice", "/run/cells.spice").splitlines()
-    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
-    assert f".include {ROOT}/spice/cam_cell.sp" in lines
+def test_cells_name_each_half_by_its_own_q():
+    with open(os.path.join(ROOT, "spice", "cam_cell.sp")) as handle:
+        lines = gen_hold_snm.retention_cells(handle.read())
+    one = lines[lines.index(".subckt hold_cell_1 bl blb wl ml sl slb vdd vvss vss") + 1:][:2]
+    zero = lines[lines.index(".subckt hold_cell_0 bl blb wl ml sl slb vdd vvss vss") + 1:][:2]
+    assert one == ["xtrue q qb bl wl ml slb vdd vvss vss hold_half_high",
+                   "xcomp qb q blb wl ml sl vdd vvss vss hold_half_low"]
+    assert zero == ["xtrue q qb bl wl ml slb vdd vvss vss hold_half_low",
+                    "xcomp qb q blb wl ml sl vdd vvss vss hold_half_high"]
+
+
+def hold_cells():
+    with open(os.path.join(CASES, "hold_cells.spice")) as handle:
+        return handle.read()
+
+
+def subcircuit_lines(lines, name):
+    start = next(index for index, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    end = lines.index(f".ends {name}")
+    return lines[start + 1:end]
+
+
+def test_retention_halves_leave_out_what_carries_no_current():
+    lines = hold_bench.retention_halves(hold_cells())
+    high = subcircuit_lines(lines, "hold_half_high")
+    low = subcircuit_lines(lines, "hold_half_low")
+    assert lines[0] == ".subckt hold_half_high q qb bl wl ml sl vdd vvss vss"
+
+    # latch and access in both, the data device with q high alone, the search device in neither
+    kept = ["xpu q qb vdd vdd sg13_lv_pmos w=0.15u l=0.20u",
+            "xpd q qb vvss vss sg13_lv_nmos w=0.50u l=0.13u",
+            "xax bl wl q vss sg13_lv_nmos w=0.15u l=0.13u"]
+    assert high[:4] == kept + ["xcd ml q mid vss sg13_lv_nmos w=0.30u l=0.13u"]
+    assert low[:3] == kept
+    assert [line.split()[0] for line in high[4:]] == ["cxcs"]
+    assert [line.split()[0] for line in low[3:]] == ["cxcd", "cxcs"]
+
+    # each one left out keeps its place in the draws
+    for line in high[4:] + low[3:]:
+        assert line.startswith(f"{line.split()[0]} vss vss {{1e-18 + 0 * (")
+        assert line.count("agauss(") == hold_bench.DRAWS_PER_MOS
+
+
+def test_retention_halves_join_continuation_lines():
+    text = hold_cells().replace("xcs mid sl vss vss sg13_lv_nmos w=0.30u l=0.13u",
+                                "xcs mid sl vss vss sg13_lv_nmos\n+ w=0.30u l=0.13u")
+    low = subcircuit_lines(hold_bench.retention_halves(text), "hold_half_low")
+    assert [line.split()[0] for line in low] == ["xpu", "xpd", "xax", "cxcd", "cxcs"]
+
+
+def test_retention_halves_refuse_what_they_cannot_judge():
+    with pytest.raises(hold_bench.BenchError, match="0 definitions of cam_half"):
+        hold_bench.retention_halves(hold_cells().replace("cam_half", "cam_halb"))
+    with pytest.raises(hold_bench.BenchError, match="2 definitions of cam_half"):
+        hold_bench.retention_halves(hold_cells() * 2)
+    with pytest.raises(hold_bench.BenchError, match="no .ends"):
+        hold_bench.retention_halves(hold_cells().replace(".ends", "*"))
+    with pytest.raises(hold_bench.BenchError, match="8 terminals"):
+        hold_bench.retention_halves(hold_cells().replace("cam_half q qb", "cam_half q"))
+    with pytest.raises(hold_bench.BenchError, match="cml is on ml or sl and is not a kit transistor"):
+        hold_bench.retention_halves(hold_cells().replace("xcd ml", "cml ml mid 1f\nxcd ml"))
+
+
+def test_array_deck_includes_the_run_files(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(hold_cells())
+    lines = hold_bench.array_deck("/run/header.spice", str(netlist)).splitlines()
+    assert lines[1:3] == [".include /run/header.spice", f".include {netlist}"]
+    assert lines[3] == ".subckt hold_half_high q qb bl wl ml sl vdd vvss vss"
+    assert f".include {ROOT}/benches/hold_snm_ties.inc" in lines
+    assert f".include {ROOT}/benches/hold_snm_array.inc" in lines
+    assert lines.index(f".include {ROOT}/benches/hold_snm_ties.inc") < lines.index("xfooter wake vvss 0 footer")
+
+
+def test_array_deck_fails_without_its_files(tmp_path, monkeypatch):
+    with pytest.raises(hold_bench.BenchError, match="cells.spice"):
+        hold_bench.array_deck("/run/header.spice", str(tmp_path / "cells.spice"))
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(hold_cells())
+    deck = tmp_path / "hold_snm.sp"
+    deck.write_text("hold_snm\n.include hold_snm_ties.inc\n.end\n")
+    monkeypatch.setattr(hold_bench, "ARRAY_DECK", deck)
+    with pytest.raises(hold_bench.BenchError, match="run benches/gen_hold_snm.py"):
+        hold_bench.array_deck("/run/header.spice", str(netlist))
 
 
 def test_halves_seed_goes_ahead_of_the_header():
@@ -307,6 +415,8 @@ def test_halves_seed_goes_ahead_of_the_header():
 
 
 def run_bench(folder, path):
+    (folder / "header.spice").write_text("* models\n")
+    (folder / "cells.spice").write_text(hold_cells())
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), PATH=path,
                        SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_SEED="1")
@@ -322,8 +432,9 @@ def test_bench_fails_when_ngspice_fails(tmp_path):
     fake.chmod(0o755)
     result = run_bench(tmp_path, f"{tools}:{os.environ['PATH']}")
     assert result.returncode != 0
-    assert "ERROR" in result.stdout
+    assert "ngspice failed: Error: unknown subckt: cam_half" in result.stdout
     assert "hold_snm_mv" not in result.stdout
+    assert (tmp_path / "retention.sp").is_file()
 
 
 def test_bench_fails_without_its_run_folder():
