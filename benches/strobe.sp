@@ -53,7 +53,8 @@ meas tran edge_at when v(sl15)=$&half rise=1 td=1n
 
 * trip point: ml swept down with the strobe held high until the flag falls through half the supply
 * A coarse sweep finds the 40 mV step that holds the crossing, and a sweep in 2 mV steps across that step
-* finds the crossing itself, on the same points as one 2 mV sweep down from the supply.
+* finds the crossing itself, on the same points as one 2 mV sweep down from the supply. The fine sweep starts
+* two steps above the coarse point: in a CI run ngspice's measure found no crossing in a sweep's first interval.
 alter rforce_ml = 1
 alter rforce_strobe = 1
 dc vforce_ml $&supply 0 -0.04
@@ -61,7 +62,8 @@ let half = v(vdd)[0] / 2
 meas dc coarse_v find v(ml_force) when v(match)=$&half fall=1
 let upper = v(vdd)[0] - 0.04 * floor((v(vdd)[0] - coarse_v) / 0.04)
 let lower = upper - 0.04
-dc vforce_ml $&upper $&lower -0.002
+let start = upper + 0.004
+dc vforce_ml $&start $&lower -0.002
 let half = v(vdd)[0] / 2
 meas dc trip_v find v(ml_force) when v(match)=$&half fall=1
 
