@@ -1,11 +1,18 @@
 Testbenches
 ===========
 
-Every bench is an ngspice deck in benches/. The project's sign-off tool runs it at each corner that its rows name,
-with the kit's models, the corner's supply and temperature, and the schematic of every leaf block. The decks of
-the whole macro are typed out by benches/gen_benches.py, which also writes the checks that their post script
-reads (benches/NAME.checks.json). The word-row decks (row_search, flag_glitch and strobe) are typed out by
-benches/gen_row_benches.py and the deck of hold_snm by benches/gen_hold_snm.py.
+Every bench is an ngspice deck in benches/, or a command bench that writes its decks from one in benches/. The
+project's sign-off tool runs it at each corner that its rows name, with the kit's models, the corner's supply and
+temperature, and the schematic of every leaf block. Each deck is written by hand, under 200 lines, and states its
+test: the title, the includes, the sources that matter and the measures. What is long and regular is generated
+into include files beside it, each saying in its first line that it is generated and by what:
+benches/gen_benches.py writes the whole-macro decks' host stimulus, device under test, stored pattern, operating
+point check and cell checks (cam16x16_*.inc, macro_*.inc, wake_*.inc, entry_*.inc) and the checks that their post
+script reads (benches/NAME.checks.json); benches/gen_row_benches.py writes the word-row decks' fixture and keys
+(row_fixture*.inc, row_search_*.inc, flag_glitch_keys.inc, strobe_keys.inc) and flag_glitch's checks; and
+benches/gen_hold_snm.py writes hold_snm's line ties and array (hold_snm_*.inc). ``make generated`` rebuilds them
+all and fails if any differs from the committed copy, and tests/test_benches.py holds every deck under 200 lines
+and every include to its first line.
 
 Two configurations judge the benches. signoff/cam16x16.toml holds every locked row of the macro. It lists the
 leaf blocks as schematics and the drawn word row by its layout, so every bench that holds cam_row, the replica
@@ -53,16 +60,15 @@ Benches
      - From retention with an old pattern: release 1 ns after the first rising edge, 16 writes of a new pattern,
        then for each word a single-bit-miss search followed by an exact search (32 searches back to back), then
        16 reads. Every flag, rdata bit and ready is checked twice in every cycle, also in write and read cycles.
-     - errors, search_power_uw (over the 32 search cycles), op_split_v, timepoints
+       The first write, to word 0, is held from the release, and every cell of the array and the replica is
+       compared at 41.5 ns, before the second write, with word 0's new value and the other words' old ones.
+     - errors, first_write_errors (cells wrong after the write held from the release), search_power_uw (over the
+       32 search cycles), op_split_v, timepoints
    * - wake
      - Retention with the clock running for three cycles, release 1 ns after a rising edge with a search held from
        the release, then 16 reads.
      - retention_ua (two retention cycles), errors (flags and rdata before and after the search, the search, the
-       reads), wake_ns (release to the last settling of any flag of the first search), separation_mv
-   * - wake_write
-     - As wake, but the operation held from the release is a write to word 5, so the reads check that it landed and
-       that no other word changed.
-     - errors
+       reads), wake_ns (release to the last settling of any flag of the first search), separation_mv, timepoints
    * - entry
      - From active, pd rises 1 ns after a rising edge, the clock stops, and the run lasts 8 ms. A second, 2 ps
        transient with pd held high gives the retention operating point.
@@ -76,13 +82,20 @@ Benches
        vvdd_droop_mv (supply less the least vvdd over the three searches), row_errors
    * - flag_glitch
      - The row_search fixture without mismatch: exact, exact, miss on bit 15, miss on bit 0, exact, an iso pulse in
-       the low phase of a cycle with no operation, miss on bit 15, exact, exact. measure/glitch_post.py counts the
-       flag's half-supply crossings in each cycle against the one change, or none, that the cycle expects.
-     - flag_glitches (crossings beyond those expected), flag_errors (cycles that end on the wrong side)
+       the low phase of a cycle with no operation, miss on bit 15, exact, exact, 175 ns in all. measure/glitch_post.py
+       holds the flag to its contract: in a search it may change once, and only from the strobe's rise to one latch
+       delay after it, where the latch delay is the longest strobe-to-flag delay of a match after a miss in the
+       same run (a matching row's matchline never falls, so the latch alone sets it). Outside a search the
+       cycle's one expected change, or none, may come anywhere.
+     - flag_glitches (crossings where the flag must hold, or outside that window), flag_errors (cycles that end on
+       the wrong side), latch_delay_ps, change_delay_ps (the latest first change after a strobe)
    * - strobe
-     - The row_search fixture with mismatch, one single-bit miss on bit 15, the cell farthest from the sense. After
-       the transient, a DC sweep with the row's matchline and the strobe forced through resistors (open during
-       the transient) finds the matchline voltage at which the row's own flag falls through half the supply.
+     - The row_search fixture with mismatch and one search from the stored words, a single-bit miss on bit 15, the
+       cell farthest from the sense, with the key on the pins from the start and the rising edge at 1 ns. The
+       operating point holds the precharged matchlines, and an iso pulse at the start clears the flag latches.
+       After the 5 ns transient, two DC sweeps with the row's matchline and the strobe forced through resistors
+       (open during the transient) find the matchline voltage at which the row's own flag falls through half the
+       supply: 40 mV steps to find the step that holds it, then 2 mV steps across that one, from two steps above it.
      - margin_ps (strobe at half the supply less the row's matchline crossing of that trip point), strobe_ns,
        sense_ns, trip_v
    * - layout_rules
@@ -91,9 +104,14 @@ Benches
        spacing_margin_um (least space beside wide metal less the space required, over every metal layer)
    * - hold_snm
      - A command bench (measure/hold_bench.py) of two ngspice runs in sequence. The first finds the retention
-       operating point of the 256 cells and the replica row's 16 with the footer and bitline precharge. The second sweeps the butterfly and
-       N-curve of two cell halves with their sources at the vvss found. The halves draw their own mismatch.
-       Splitting the runs keeps the sweeps from solving the whole array at every point.
+       operating point of the 256 cells and the replica row's 16 with the footer and bitline precharge
+       (benches/hold_snm.sp). The second sweeps the butterfly and N-curve of two cell halves with their sources at
+       the vvss found. The halves draw their own mismatch. Splitting the runs keeps the sweeps from solving the
+       whole array at every point. In the array the match and search lines sit at 0 V, so the search devices of
+       every half and the data device of every half whose q is low have all their terminals at 0 V or their gate
+       at vvss with no drain-source voltage; the array's halves leave those 816 of 2,777 transistors out, each
+       replaced by a 1e-18 F capacitor that takes the same 24 mismatch draws, so every other device draws what it
+       does in the whole cell.
      - hold_snm_mv, hold_svnm_mv, hold_sinm_ua, retention_vvss_v
    * - read_snm
      - Two cell halves with the word line on and the bitlines at vdd, their sources on a vvss fed through the real
@@ -213,11 +231,13 @@ is flat from two bits on and agrees with the model there within 0.5%. A single-b
 6% later. Its matchline is still falling when the strobe arrives, and the clocked sense stage switches more slowly
 on it than the model's fixed latch delay, which was taken with the matchline already low.
 
-The planted fault fault_circuit_model (tests/faults/narrow_search_driver.patch, in signoff/cam_row.toml) draws the
-search-line pull-ups at 0.20 um for 2.00 um. The replica's own copy of the driver keeps its width, so every row's
-matchline falls later against the strobe. At tt (``signoff sim`` on a patched copy, extracted row, no mismatch)
-strobe.margin_ps falls from 308 ps to -83 ps. In the CI run of commit 2fd236f strobe_margin caught it at
--190 ps (mean less 3 sigma of 20 samples at tt). The model moves with it:
+The planted fault fault_circuit_model (tests/faults/narrow_search_driver.patch) draws the search-line pull-ups at
+0.20 um for 2.00 um. The replica's own copy of the driver keeps its width, so every row's matchline falls later
+against the strobe. On the strobe bench as it was up to commit b1a9e53 (a sequence of searches; ``signoff sim`` on
+a patched copy at tt, extracted row, no mismatch) strobe.margin_ps fell from 308 ps to -83 ps, and in the CI run of
+commit 2fd236f strobe_margin caught it at -190 ps (mean less 3 sigma of 20 samples at tt). The fault is now in
+signoff/cam16x16.toml and aimed at flag_glitches, which the faults section below records. The model moves with
+it:
 
 .. list-table::
    :header-rows: 1
@@ -352,6 +372,264 @@ together (the figure cam_row.wiring_fF).
 Run time
 --------
 
+CI must stay within 200 CPU minutes, user and system time of every child of ``.ci/run`` counted, so that a
+2-core machine finishes it within its 120-minute limit. The ``.ci/run`` of commit e879cc8 on a
+fresh clone, with an empty HOME and a read-only copy of the shared documents beside it, ran under GNU time on 8
+cores (2026-12-25). It exited 0 with both configurations at SIGNOFF PASS in 33 minutes 47 s of wall time, and took
+14,929 s of user and 124 s of system time: 250.9 CPU minutes, against about 450 before this work. The budget is not
+met: the total is 51 minutes over it, and a 2-core machine would need at least 125 minutes. signoff/pending holds the
+miss (row ci:cpu_minutes).
+
+CPU by bench, from the same run. A sampler outside the run read every process on the machine, on which
+nothing else ran, from /proc ten times a second and kept each one's last user and system time, and each process is counted under the bench whose
+run folder it worked in (the hold_snm and model runners, which work in the clone's root, by their command line).
+The sampler misses at most 0.1 s of each process, and the GNU time total above is the figure that counts.
+The points are those in the output of one run at tt (accepted timepoints, or sweep points), from the runs' own
+logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 24 16 14
+
+   * - Bench (configuration)
+     - Runs
+     - Points of one run at tt
+     - CPU a run
+     - CPU in all
+   * - macro (cam16x16)
+     - 5
+     - 9,242 timepoints
+     - 1,377 to 1,548 s
+     - 123.7 min
+   * - wake (cam16x16)
+     - 5
+     - 2,712 timepoints
+     - 422 to 490 s
+     - 36.9 min
+   * - hold_snm (cam16x16)
+     - 400
+     - an operating point, then 40 sweep points
+     - 3.3 s on average
+     - 22.2 min
+   * - strobe (cam_row)
+     - 100
+     - 142 timepoints, then 31 and 23 sweep points
+     - 10.5 s on average
+     - 17.6 min
+   * - entry (cam16x16)
+     - 5
+     - 702 timepoints, then 59 in the 2 ps run
+     - 156 to 192 s
+     - 14.2 min
+   * - model (cam16x16)
+     - 5
+     - 3,171, 3,561 and 915 timepoints in its three ngspice runs
+     - 110 to 116 s
+     - 9.5 min
+   * - faults: strobe_without_replica and fault_circuit_model (flag_glitch at five corners each), fault_logic,
+       layout_missing_contact
+     - 10 ngspice runs, and the logic bench and an LVS
+     - 1,905 timepoints
+     - 43 to 51 s
+     - 8.3 min
+   * - row_search (both configurations)
+     - 20
+     - 891 (cam16x16) and 797 (cam_row) timepoints at 85 C
+     - 21 to 27 s
+     - 7.7 min
+   * - flag_glitch (cam16x16)
+     - 5
+     - 1,905 timepoints
+     - 48 to 55 s
+     - 4.4 min
+   * - read_snm (cam16x16)
+     - 200
+     - 114 sweep points
+     - 0.8 s on average
+     - 2.6 min
+   * - flow, logic_bench and logic_reset, layout_rules, DRC, LVS, extraction, the sign-off tool itself, the
+       Python tests and the venv
+     - 1 each
+     -
+     -
+     - about 2 min
+   * - Total (sampler)
+     -
+     -
+     -
+     - 249 min; 3.5 min more went to processes that were not CI's
+
+
+What holds the total up is the two whole-macro benches at the default integration settings. The macro and wake
+benches took 160.6 of the 250.9 minutes. At the default settings they alone leave 40 minutes for every other bench,
+which took 90. The four attempts on their integration settings below are what was tried on them.
+
+Four attempts were made on the whole-macro decks' integration settings, each recorded in the tables below:
+
+1. The trapezoidal rule with reltol=2e-3 and a 2 ns tmax on the macro and wake decks, the setting that the plan
+   counted on for 40% of the macro's cost. It halved the timepoints but moved search_power by 1.5% at sf and
+   wake_ns by 1.4% at ss, so it was not kept.
+2. Gear with reltol=2e-3 and a 2 ns tmax on the macro deck. The run at ss stopped with ``timestep too small`` at
+   1.113 us, on the host's clock buffer, so it was not kept.
+3. Gear with reltol=2e-3 at the default tmax on the macro deck. It took a fifth off the timepoints at four corners
+   within 0.8% of the default's search power, but its run at fs had not finished after 62 CPU minutes, 2.5 times
+   the default's whole run, so it was not kept.
+4. The trapezoidal rule alone on the macro deck. It moved search_power by 1.03% at ff, and its run at ss stopped
+   with ``timestep too small`` at 1.213 us on the same buffer, so it was not kept.
+
+Besides the settings, the cuts that were kept are these. wake_write is gone: the macro bench's first write is held
+from the release and every cell is checked before the second write (first_write_errors), which saves five runs of
+about 9 minutes. The strobe bench simulates one search from a stored state, about 10 s a sample where the sequence
+took about 50 s, so its 100 samples over five corners cost about what its 20 at tt did. Both circuit faults rerun
+flag_glitch at five corners, about 50 s a run, where they reran the 20-sample strobe bench. hold_snm's array deck
+leaves out the transistors that carry no current in retention (see the bench table above): at tt, 4 samples at each
+temperature took 29 CPU s in all against 49 s with the whole cells, with the same figures to 0.1 mV; and the Python
+of both SNM benches sets OpenBLAS to one thread, because numpy otherwise starts one on every core at import.
+read_snm was counted and left as it is: in the CI run its 200 runs took 2.6 CPU minutes, 0.8 s a run, one ngspice
+run of two halves and the footer each, with nothing in it done twice.
+
+The extracted rows are not what makes the macro bench costly. The design review of the signed-off macro ran it at
+tt on commit b1a9e53 with extracted and with schematic rows side by side: 1,920 CPU s for 9,242 timepoints against
+1,691 s for 9,112, so extraction adds about 13%. The cost is timepoints times device evaluations, about 0.18 CPU s
+a timepoint and 140 timepoints a cycle over 65 cycles. An earlier version of these notes put the extracted rows'
+share at 30 to 50% from two CI runs of different designs.
+
+Integration settings
+~~~~~~~~~~~~~~~~~~~~
+
+A setting of the whole-macro decks is kept only where every figure of its bench agrees with the default within 1%
+at every corner and every verdict is the same. The runs below are ``signoff sim signoff/cam16x16.toml BENCH
+--corner C -j 1`` on copies of the decks of commit b67d40b with only the ``.options`` and tmax changed, extracted
+rows, outside CI, 3 to 10 runs at once on the 8 cores (2026-12-25). The copies also saved and wrote a few
+matchlines and storage nodes; in the runs started before the ``.save`` of those nodes was added, that last write
+failed with an ngspice error after every figure had been printed and the outputs written, and their figures were
+read from the run's log and from measure/function_post.py run by hand on the written outputs. The default is gear
+at reltol=1e-3 with a 0.5 ns tmax. CPU is the user time of the run under GNU time.
+
+The macro bench (search_power_uw, then accepted timepoints and CPU seconds; errors and first_write_errors were 0 in
+every run that finished):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 18 18 18 20
+
+   * - Corner
+     - Default: gear, reltol 1e-3, tmax 0.5 ns
+     - trap, reltol 2e-3, tmax 2 ns
+     - gear, reltol 2e-3, tmax 2 ns
+     - gear, reltol 2e-3, tmax 0.5 ns
+     - trap, reltol 1e-3, tmax 0.5 ns
+   * - ss
+     - 137.98 uW; 8,742; 1,504 s
+     - stopped unfinished after about 40 minutes, once sf had ruled the setting out
+     - ``timestep too small`` at 1.113 us (host clock buffer)
+     - 137.81 uW (-0.12%); 7,121; 1,357 s
+     - ``timestep too small`` at 1.213 us (host clock buffer)
+   * - sf
+     - 140.73 uW; 9,012; 1,582 s
+     - 142.82 uW (+1.49%); 4,592; 885 s
+     - 140.24 uW (-0.35%); 5,993; 1,195 s
+     - 140.18 uW (-0.39%); 7,177; 1,341 s
+     - 140.95 uW (+0.16%); 6,874; 1,219 s
+   * - fs
+     - 143.54 uW; 8,670; 1,481 s
+     - 144.69 uW (+0.80%); 4,612; 890 s
+     - stopped unfinished once ss had failed
+     - stopped unfinished after 62 CPU minutes, 2.5 times the default's whole run
+     - 143.22 uW (-0.22%); 6,662; 1,163 s
+   * - tt
+     - 177.02 uW; 9,242; 1,700 s
+     - not run to the end
+     - not run
+     - 177.22 uW (+0.11%); 7,435; 1,210 s
+     - 175.84 uW (-0.67%); 7,120; 1,227 s
+   * - ff
+     - 230.68 uW; 9,155; 1,628 s
+     - not run
+     - not run
+     - 232.49 uW (+0.79%); 7,471; 1,202 s
+     - 233.06 uW (+1.03%); 7,075; 1,210 s
+
+The wake bench, default against the trapezoidal rule with reltol 2e-3 and a 2 ns tmax (wake_ns, separation_mv,
+retention_ua, then accepted timepoints and CPU seconds; errors were 0 in every run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Default
+     - trap, reltol 2e-3, tmax 2 ns
+   * - ss
+     - 22.24 ns; 540.3 mV; -0.00008 uA; 2,586; 517 s
+     - 22.56 ns (+1.4%); 540.1 mV; 0.00075 uA; 1,402; 360 s
+   * - sf
+     - 21.55 ns; 528.3 mV; 0.0048 uA; 2,661; 532 s
+     - 21.72 ns (+0.8%); 528.8 mV; 0.0069 uA; 1,385; 330 s
+   * - fs
+     - 21.53 ns; 568.2 mV; 0.1303 uA; 2,586; 470 s
+     - 21.66 ns (+0.6%); 568.1 mV; 0.1308 uA; 1,374; 300 s
+   * - tt
+     - 20.96 ns; 646.6 mV; 0.0192 uA; 2,712; 530 s
+     - 21.09 ns (+0.6%); 646.2 mV; 0.0152 uA; 1,422; 356 s
+   * - ff
+     - 20.38 ns; 692.9 mV; 1.0303 uA; 2,709; 497 s
+     - 20.43 ns (+0.2%); 693.5 mV; 1.0292 uA; 1,420; 318 s
+
+No setting holds every figure to 1% at every corner with every run finished, so both whole-macro decks keep the
+default. Two of the settings stopped at ss on the host's clock buffer, a kit sg13g2_buf_8 that the default
+integrates without complaint; the ringing check of the trapezoidal rule on the storage nodes and matchlines was
+therefore not needed and was not made.
+
+The wake bench's retention current is a few nanoamperes or less except at the 85 C corners, near what an average
+of a clocked circuit over 40 ns resolves, and the trapezoidal setting moved it by 21% at tt and 44% at sf.
+
+Faults
+~~~~~~
+
+Both circuit faults are aimed at flag_glitches in signoff/cam16x16.toml. A strobe that opens the flag latches
+before the row's matchline has fallen lets a flag change late, after the strobe and its latch delay, or rise at
+the strobe and fall again. ``signoff sim signoff/cam16x16.toml flag_glitch`` at all five corners on patched copies
+of this commit (extracted row, outside CI) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Without a fault: glitches, latch delay
+     - strobe_without_replica: glitches, latest change after the strobe
+     - fault_circuit_model: glitches, latest change after the strobe
+   * - tt
+     - 0, 466 ps
+     - 3, 955 ps
+     - 1, 598 ps
+   * - ss
+     - 0, 742 ps
+     - 3, 1,753 ps
+     - 1, 1,136 ps
+   * - ff
+     - 0, 342 ps
+     - 1, 634 ps
+     - 1, 359 ps
+   * - sf
+     - 0, 577 ps
+     - 5, 1,357 ps
+     - 1, 748 ps
+   * - fs
+     - 0, 605 ps
+     - 3, 1,204 ps
+     - 1, 798 ps
+
+Without a fault the latest first change after a strobe equals the latch delay at every corner. The narrow driver is
+caught at every corner by one flag of a miss after a match that falls late; at ff it falls 17 ps after the latch
+delay (359 against 342 ps), the thinnest catch. In the CI run of commit e879cc8 the macro configuration's fault
+check took 151 s of wall time: strobe_without_replica was caught by flag_glitches with 1 to 5 glitches a corner (5
+at sf), fault_circuit_model with 1 at every corner, and fault_logic by logic_bench with 306 failures; in the cam_row
+configuration layout_missing_contact failed LVS.
+
+Earlier CI runs
+~~~~~~~~~~~~~~~
+
+
 The whole ``.ci/run`` on a fresh clone of commit 2fd236f, with an empty HOME and a read-only copy of the shared
 documents beside it, took 3,001 s (50 minutes) of wall time on 8 cores and exited 0. Both configurations run side
 by side and both ended SIGNOFF PASS, with signoff/pending empty. signoff/cam_row.toml (DRC, LVS, extraction,
@@ -442,8 +720,8 @@ signoff/cam16x16.toml at SIGNOFF OPEN after 2,760 s of its spec check. A second 
 The hold_snm command bench (400 runs) writes no deck of its own to time this way and was not measured. The
 strobe total is estimated from the 20 run folders that remained (the fault rerun reuses the folder names), at
 about 50 s a run, and includes no fault run. The macro runs were about 30% longer than in the first CI run (25 to
-27 minutes), because the extracted rows add coupling capacitance to the matrix and the row benches now share the
-cores with them from the start.
+27 minutes). These notes first put that on the extracted rows, but the two runs were of different designs; run side
+by side on one design, extraction adds about 13% (see the run time above).
 
 The first CI run, of commit 71df586 on the schematic, took 35 minutes. Before the decks selected KLU, the first full
 sign-off run stopped the macro bench at ff and sf after its 100 minutes, and the wake and wake_write benches at ff

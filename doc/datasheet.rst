@@ -237,10 +237,10 @@ Margins
      - ff
      - read_snm, schematic
    * - Strobe margin: strobe less the row's own sense crossing, single-bit miss on bit 15, mean less 3 sigma of
-       20 samples
-     - 220.4 ps (own limit 55 ps)
-     - tt
-     - strobe, extracted rows (cam_row configuration)
+       20 samples at each corner
+     - 163.4 ps (own limit 55 ps); 221 ps at tt, 360 at ss, 244 at sf, 290 at fs
+     - ff
+     - strobe, one search from a stored state, extracted rows (cam_row configuration), ``.ci/run`` of commit e879cc8
    * - Matching matchline above the sense trip point at the strobe, and single-bit-miss matchline below it
      - 465 to 529 mV, and 258 to 325 mV
      - sf is the least of both

@@ -49,8 +49,8 @@ First review
      - The whole-macro decks hold the high node of every cell at vdd with an .ic, because ngspice drops a .nodeset
        once it falls back to gmin stepping. The hold_snm operating point sets the low node of every cell and vvss.
        Each bench fails when any cell's nodes lie closer than half the cell supply at the start.
-     - macro, wake, wake_write, entry and hold_snm benches (the run fails on an ERROR line): every run started
-       with the stored pattern, and the wake run kept every cell at least 525 mV from the separatrix
+     - macro, wake, entry and hold_snm benches, and wake_write while it ran (the run fails on an ERROR line):
+       every run started with the stored pattern, and the wake run kept every cell at least 525 mV from the separatrix
    * - 5
      - Flag and rdata latches on vvdd power up at random during wake-up and fight their clamps, then show false hits.
      - Serious
@@ -118,8 +118,9 @@ Second reading
      - Serious
      - The gated clock is clk OR pd, high in retention, so the release makes no edge. Every operation pulse is
        gated by ready through the input latches, which are held in reset while ready is low.
-     - wake_write bench, a write held from the release as the first operation, then all 16 words read
-       (wake_first_write row): no error at any corner
+     - macro bench, whose first operation is a write held from the release, with every cell checked before the
+       second write and all 16 words read at the end (wake_first_write row, until commit b1a9e53 from a wake_write
+       bench of its own): no error at any corner (CI run of commit e879cc8)
    * - 14
      - A host that waits for ready before raising an enable misses the 40 ns wake-up limit.
      - Serious
@@ -179,8 +180,9 @@ in the testbench notes.
        reset, ANDed with the search pulse. The replica matchline is precharged with the others, so the strobe is
        low from every rising edge until the replica discharges.
      - flag_glitch bench, a search right after an iso pulse: no glitch at any corner. The planted fault that ties
-       the strobe gate's replica input high (strobe_without_replica) is caught by strobe_margin (-523 ps at tt),
-       both in the CI run of commit 4ac854a.
+       the strobe gate's replica input high (strobe_without_replica) was caught by strobe_margin (-523 ps at tt),
+       both in the CI run of commit 4ac854a. The fault is now aimed at flag_glitches: caught at every corner, 1 to 5
+       glitches a corner (CI run of commit e879cc8).
    * - 19
      - With only cam_row drawn, the extracted row would be timed against a schematic replica with an early search
        line.
@@ -188,8 +190,9 @@ in the testbench notes.
      - The replica is a second instance of the drawn cam_row, so the benches simulate its extraction too. Its
        search line comes from a copy of sl_driver's output stage with the load of a real column. Only the added
        capacitance and the strobe stage are schematic.
-     - strobe bench on two extracted rows (strobe_margin row): at least 220 ps, mean less 3 sigma of 20 samples,
-       worst at tt (CI run of commit 4ac854a)
+     - strobe bench on two extracted rows (strobe_margin row, every corner since finding 41 of the review below):
+       mean less 3 sigma of 20 samples at each corner, 221 ps at tt, 360 at ss, 163 at ff, 244 at sf and 290 at
+       fs (CI run of commit e879cc8)
    * - 20
      - A model that integrates one ML and flags at its own crossing is 21 to 30% off the strobed transistors.
      - Serious
@@ -202,15 +205,21 @@ in the testbench notes.
      - Serious
      - strobe_margin is a statistic, mean less 3 sigma of 20 samples, with the miss on bit 15, the cell farthest
        from the sense.
-     - strobe_margin row at every corner (cam_row configuration): met, 220 ps at worst
+     - strobe_margin row (cam_row configuration): until commit b1a9e53 it ran at tt alone (220 ps), because the
+       row named no corners; now at every corner, mean less 3 sigma of 20 samples at each corner, 221 ps at
+       tt, 360 at ss, 163 at ff, 244 at sf and 290 at fs (CI run of commit e879cc8)
    * - 22
      - The CI plan undercounted its core-minutes, and a precharge-delay fault on the function row would rerun five
        whole-macro runs.
      - Serious
      - Every fault is aimed at a short bench: the layout fault at LVS, the strobe fault and the model's circuit
-       fault at strobe_margin, and the precharge-delay fault at the sequencer's self-checking bench.
+       fault at flag_glitches (at strobe_margin until commit b1a9e53), and the precharge-delay fault at the
+       sequencer's self-checking bench.
      - CI wall time recorded in the testbench notes: 50 minutes for commit 2fd236f, with all four faults caught
-       (the fault check took 396 s in the cam_row configuration and 17 s in the macro's)
+       (the fault check took 396 s in the cam_row configuration and 17 s in the macro's); in the CI run of commit
+       e879cc8 the two circuit
+       faults reran flag_glitch at five corners each, 43 to 51 CPU s a run, and all four faults were caught (the
+       macro configuration's fault check took 151 s of wall time)
    * - 23
      - Doubling the 33 um header still leaves about 81 mV at ff, and 90 um exceeds the first header budget.
      - Minor
@@ -236,7 +245,7 @@ in the testbench notes.
      - Serious
      - Every bench gives the replica's cells a stored state by .ic (0x36c9) and its split check covers them. The
        hold_snm operating point holds the replica's 16 cells on vvss beside the 256 of the array.
-     - macro, wake, wake_write, entry, hold_snm, row_search, flag_glitch and strobe benches fail on a split under
+     - macro, wake, entry, hold_snm, row_search, flag_glitch and strobe benches fail on a split under
        half the supply: none did in the runs above
    * - 27
      - An abutted replica row would tie its search lines to the array's, short SL15 and SLB15, and fight every
@@ -250,9 +259,142 @@ in the testbench notes.
        pulse toward a hit.
      - Moderate
      - strobe_margin requires mean less 3 sigma of at least 55 ps, so the mean reaches about 4.1 sigma.
-     - strobe_margin row at every corner (cam_row configuration): met, 220 ps at worst
+     - strobe_margin row (cam_row configuration): at every corner, least 163 ps at ff, mean less 3 sigma of 20
+       samples (CI run of commit e879cc8)
    * - 29
      - A single-bit miss from reset moves no flag and leaves no edge to time.
      - Minor
      - row_search searches a matching word before the miss and prints the strobe time (strobe_ns).
      - row_search at every corner
+
+Review of the signed-off macro
+------------------------------
+
+Once both configurations signed off, the macro and the plan for the work beyond the specification were reviewed
+again. The review numbers its findings from 27, so the numbers below are the review's own and are not those of the
+cases 27 to 29 above. Findings that later work repairs are written down as not yet repaired: 27, 28, 37, 39 and 40
+belong to the power-down and latch-edge repairs, and 29 to 33 and 38 to the drawn array. Results are from the CI
+run recorded in the testbench notes (CI run of commit e879cc8) unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result so far
+   * - 27
+     - pd raised in the middle of the low phase after a write, with the next write already on the pins, passes a
+       pulse through the clock gate: at tt all 16 bits of a word were written that the macro never accepted.
+     - Serious
+     - Not yet repaired. Planned: the pulses gated so that a pd edge can end a pulse but never start one.
+     - Not run: the entry bench does not yet raise pd in that place.
+   * - 28
+     - At the falling edge the key latches open while srch is still high, 25 ps (ff) to 62 ps (ss) before the first
+       key latch output moves.
+     - Moderate
+     - Not yet repaired. Planned: gclk from the delayed falling edge, its rising edge kept quick, the hold time in
+       the datasheet.
+     - Not run: there is no latch-edge bench yet.
+   * - 29
+     - 16 drawn rows do not make an array: stacked unmirrored, ml_sense's rails short vvdd to vss; mirrored, 1,432
+       rule errors.
+     - Serious, for the array
+     - Not yet repaired. Planned: the row redrawn to tile.
+     - Not run: only the word row is drawn.
+   * - 30
+     - The ML and the WL run 0.21 um from the vss rail for 52 um, most of their wiring capacitance.
+     - Moderate
+     - Not yet repaired. Planned: lines that move in a search kept at least 0.6 um from rails.
+     - Not run: the row is not yet redrawn.
+   * - 31
+     - The straps of q and qb sit under different rails, a 1.2 to 6.1% skew in storage-node capacitance.
+     - Minor
+     - Not yet repaired. Planned: the halves loaded alike within 2%.
+     - Not run.
+   * - 32
+     - The end cells and the cells beside the taps see less diffusion than the others, and the row has no dummy
+       gates.
+     - Minor
+     - Not yet repaired. Planned: dummy gates at the ends and beside the taps.
+     - Not run.
+   * - 33
+     - The substrate tie nearest to ml_sense leaves LU.b 0.9 um of margin.
+     - Minor
+     - Not yet repaired. Planned: ties inside ml_sense, tie_distance at most 15 um.
+     - tie_distance row (own limit 20 um): 19.1 um, unchanged.
+   * - 34
+     - CI took about 400 to 450 core-minutes, about 225 minutes on a 2-core machine against CI's 120.
+     - Serious
+     - A budget of 200 core-minutes, with every bench costed by name in the testbench notes.
+     - CI run of commit e879cc8 under GNU time: 250.9 CPU minutes (about 450 before), 34 minutes of wall time on 8
+       cores, both configurations SIGNOFF PASS. Not met: 51 minutes over the budget, about 125 minutes on 2
+       cores; held open in signoff/pending (ci:cpu_minutes) after four recorded attempts.
+   * - 35
+     - The plan's named savings (a looser reltol) came to nothing, and its stage table left out hold_snm, read_snm,
+       flag_glitch and row_search.
+     - Serious
+     - wake_write folded into the macro bench's first write; one search a strobe sample; hold_snm's array deck
+       trimmed; read_snm counted; every bench costed by name.
+     - The same run, CPU by bench in the testbench notes: strobe 17.6 minutes for 100 samples, hold_snm 22.2 for 400
+       runs (about 57 before), faults 8.3 (about 57 before), no wake_write.
+   * - 36
+     - The macro deck's 65 cycles at about 140 timepoints each set a floor of about 22 CPU minutes a run.
+     - Moderate
+     - No cap on a single run; the macro's budget is 100 core-minutes over five corners. The split into two runs in
+       one command bench is left open.
+     - The macro bench's five runs took 123.7 CPU minutes (1,377 to 1,548 s a run) in the same run, at the default
+       settings, since none of the four settings tried held its figures to 1% (finding 43). Over the 100-minute
+       budget; the split into two runs is still open.
+   * - 37
+     - pd raised 0.5 ns into the high phase of a write cuts wr and the word line while the cells are flipping.
+     - Serious
+     - Not yet repaired. Planned: accepted and stated, the word being written undefined and every other kept, with
+       an entry sweep outside CI.
+     - Not run.
+   * - 38
+     - At 0.6 um the ML's neighbour still adds about 3.8 fF.
+     - Minor
+     - Not yet repaired. Planned: budgets of 18 fF (ML), 17 fF (WL) and 1.75 ns.
+     - Not run.
+   * - 39
+     - gclk taken from the stretched clock closes the latches about 0.75 ns after clk in the slow library, a hold
+       time that no document gives.
+     - Minor
+     - Not yet repaired. Planned with 28.
+     - Not run.
+   * - 40
+     - The wake net's inv_1 drives about 0.1 pF, so a pulse gate on wake still passes about 0.25 ns.
+     - Minor
+     - Not yet repaired. Planned: pd gets an inverter of its own in the pulse gate.
+     - Not run.
+   * - 41
+     - strobe_margin named no corners, so its 20 samples ran at tt alone (220 ps), and the row was never shown
+       where it is smallest.
+     - Serious
+     - The row lists all five corners, and each sample is one search from a stored state.
+     - strobe_margin, 20 samples at each corner, one search from a stored state each (CI run of commit e879cc8):
+       mean less 3 sigma 221 ps at tt, 360 at ss, 163 at ff, 244 at sf and 290 at fs. Met, least at ff.
+   * - 42
+     - Both circuit faults were aimed at strobe_margin, so each reran the 20-sample strobe bench: about 56 CPU
+       minutes.
+     - Moderate
+     - Both faults aimed at flag_glitches in the macro configuration (five short runs, no samples). glitch_post
+       holds the flag to its contract: in a search it changes only from the strobe's rise to one latch delay after
+       it, the latch delay being the longest strobe-to-flag delay of a match after a miss in the same run.
+     - CI run of commit e879cc8: strobe_without_replica caught by flag_glitches with 1 to 5 glitches a corner and
+       fault_circuit_model with 1 at every corner; their ten runs took 8 CPU minutes in all. The model figure that
+       fault_circuit_model moves is in the testbench notes.
+   * - 43
+     - The extracted rows' cost was put at 50% of the macro bench from runs of different designs; run side by side
+       it is 13%.
+     - Moderate
+     - Budget by timepoints, the sentence in the testbench notes corrected, and integration settings of the
+       whole-macro decks compared with the default at every corner.
+     - The testbench notes now give the review's side-by-side figure (13%). Four integration settings were run beside
+       the default at the corners, outside CI: none held every figure to 1% with every run finished (search_power
+       +1.49% at sf and +1.03% at ff, wake_ns +1.4% at ss, two runs stopped at ss on ``timestep too small``, one
+       unfinished at fs after 62 CPU minutes), so both whole-macro decks keep the default. Not repaired in that
+       respect: the settings that the plan counted on are not usable.

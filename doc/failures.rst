@@ -158,3 +158,42 @@ comes after the strobe, and the model's single-bit-miss delay came out 25% short
 bench on a patched copy, extracted row). The clocked sense stage switches more slowly on a matchline that is still
 falling. The same effect makes the model 3% to 6% fast for a single-bit miss in the design as it is. It was left
 in, because the strobe sets the delay at every corner of the design and the agreement row is met with room.
+
+strobe_margin sampled at the typical corner alone
+--------------------------------------------------
+
+strobe_margin was meant for every corner, but its row named none, and the sign-off tool runs a row's samples at
+the typical corner unless the row lists its corners. Every CI run up to commit b1a9e53 therefore showed its 20
+samples at tt alone (220 ps). Run outside CI on that commit at the other four corners, 20 samples each, the mean
+less 3 sigma was 360 ps at ss, 164 at ff, 244 at sf and 290 at fs, so the row had never been shown where it is
+smallest. The row now lists all five corners. Each sample is one search from a stored state, so that 100 runs
+cost about what 20 sequences did.
+
+Integration settings that moved the macro's figures
+----------------------------------------------------
+
+To cut the cost of the whole-macro decks, four integration settings were run beside the default (gear, reltol
+1e-3, tmax 0.5 ns) outside CI, with ``signoff sim`` on copies of the decks (extracted rows). The trapezoidal rule
+with reltol 2e-3 and a 2 ns tmax halved the macro bench's timepoints, but raised search_power_uw at sf by 1.5%, and
+put wake_ns at ss 1.4% later. The trapezoidal rule alone raised search_power_uw at ff by 1.03%. Two settings
+stopped the macro bench at ss with ``timestep too small`` on the host's clock buffer (gear with reltol 2e-3 and a
+2 ns tmax at 1.113 us, the trapezoidal rule alone at 1.213 us), and gear with reltol 2e-3 alone had not finished
+at fs after 62 CPU minutes, 2.5 times the default's run. None was kept, so the decks keep the default, and the
+budget of 200 CPU minutes is not met; the testbench notes give the figures side by side and the total.
+
+First-write check that never ended on a short run
+-------------------------------------------------
+
+The macro bench's check of the first write looked for the first timepoint at or after 41.5 ns with a loop that
+had no other end. A trial of the macro deck's operating point outside CI, with the transient cut to 0.5 ns, ran
+that loop for 18 minutes until it was stopped. The loop now ends at the last timepoint, and the deck prints an
+ERROR line, which fails the run, when the run ends before 41.5 ns.
+
+Strobe trip point missed in the first interval of its sweep
+-----------------------------------------------------------
+
+In the first CI run of the one-search strobe bench (commit b67d40b), sample 11 at sf gave no strobe_margin: the
+fine sweep of the trip point found no crossing. The coarse sweep had put the crossing at 0.594 V, so the fine sweep
+ran from 0.600 V, and the flag fell between its first two points (0.636 V of flag at 0.600 V, 0.152 V at 0.598 V).
+ngspice's measure reported the point as out of the interval. The fine sweep now starts two 2 mV steps above the
+coarse point; rerun on that sample's deck outside CI it found the trip point at 0.5996 V and a margin of 392 ps.

@@ -34,10 +34,11 @@ lifted by a diode-connected footer, and it wakes to a correct search well within
 Only `signoff run` on each configuration in signoff/ signs the design off, and only its last line SIGNOFF PASS
 means signed off. While signoff/pending lists a row, the verdict is at best SIGNOFF OPEN.
 
-All figures below come from the two `signoff run`s inside one `.ci/run` on a fresh clone of commit 2fd236f
-(2026-12-24). signoff/cam_row.toml ended SIGNOFF PASS and signoff/cam16x16.toml SIGNOFF PASS, and signoff/pending is
-empty. The word row is drawn: every bench that holds cam_row, the replica row included, simulates its extracted
-netlist (capacitance only), and the rows marked "extracted row" below come from those benches. The other blocks are
+All figures below come from the two `signoff run`s inside one `.ci/run` on a fresh clone of commit e879cc8
+(2026-12-25). signoff/cam_row.toml ended SIGNOFF PASS and signoff/cam16x16.toml SIGNOFF PASS. signoff/pending holds
+one row of the project's own: that run took 250.9 CPU minutes, over CI's budget of 200 (see below). The word row
+is drawn: every bench that holds cam_row, the replica row included, simulates its extracted netlist (capacitance
+only), and the rows marked "extracted row" below come from those benches. The other blocks are
 hand-written transistor netlists and the sequencer is the kit's standard cells, with estimated wire loads, which
 signoff reports as "met on the schematic". The model row compares the real-number model (rtl/cam_model.sv), with
 parameters measured in the same run, against the extracted row. The sequencer's rows come from its RTL in Icarus
@@ -64,21 +65,22 @@ and from the stock OpenROAD flow.
 | flow_violations | no routing or DRC violation | 0 | stock OpenROAD flow | routed sequencer |
 | flow_slack_slow | no negative slack, slow corner | 0.609 ns (hold) | slow Liberty, 5 % derate | routed sequencer |
 | flow_slack_fast | no negative slack, fast corner | 0.256 ns (hold) | fast Liberty, 5 % derate | routed sequencer |
-| wake_first_write (own) | a write as the first operation after release leaves all 16 words right | 0 errors | all five corners | schematic, extracted rows |
+| wake_first_write (own) | a write held from the release as the first operation leaves every cell right | 0 errors | all five corners | macro bench, schematic, extracted rows |
 | entry_retained (own) | no cell flipped by entry into retention | 0 errors | all five corners | schematic, extracted rows |
 | flag_glitches (own) | no flag crossing half the supply where it must hold | 0 | all five corners | extracted row |
 | flag_errors (own) | no cycle of the glitch bench ending on the wrong side | 0 | all five corners | extracted row |
 | vvdd_droop (own) | at most 60 mV at the search-line edge | 48.1 mV | ff, 85 C | extracted row |
-| strobe_margin (own) | at least 55 ps, strobe less the row's own sense crossing, mean less 3 sigma of 20 samples | 220.4 ps | tt | extracted rows |
+| strobe_margin (own) | at least 55 ps, strobe less the row's own sense crossing, mean less 3 sigma of 20 samples at each corner | 163.4 ps | ff (221 tt, 360 ss, 244 sf, 290 fs) | extracted rows |
 | tie_distance (own) | at most 20 um from any N+ area outside NWell to a substrate tie (LU.b) | 19.1 um | drawn row | layout |
 | wide_spacing_margin (own) | at least 0 um beside wide metal | at least 1.0 um (no wide line with a neighbour within 1 um) | drawn row | layout |
 | DRC, LVS | zero DRC errors and an LVS match of the drawn row | 0 errors, match | drawn row | layout |
 
 All four planted faults are caught in the same run. In the drawn row, a contact left out of one cell's
-cross-coupling fails LVS. The strobe gate's replica input tied high drops strobe_margin to -523 ps at tt, and the
-search-line pull-ups drawn at 0.20 um for 2.00 um (fault_circuit_model) drop it to -190 ps. The same slip, run
-through the model bench on a patched copy at tt, moves the model's miss margin at the strobe from 315 mV to -35 mV
-(doc/benches.rst). In the sequencer, a precharge started from the undelayed falling edge (fault_logic) gives 306
+cross-coupling fails LVS. The strobe gate's replica input tied high and the search-line pull-ups drawn at 0.20 um
+for 2.00 um (fault_circuit_model) both fail flag_glitches, with 1 to 5 flag glitches a corner and 1 at every
+corner: a flag changes after the strobe and its latch delay, or rises at the strobe and falls again. The same slip,
+run through the model bench on a patched copy at tt, moves the model's miss margin at the strobe from 315 mV to
+-35 mV (doc/benches.rst). In the sequencer, a precharge started from the undelayed falling edge (fault_logic) gives 306
 failures in logic_bench.
 
 The cell margins behind the two SNM rows, smallest lobe or smallest zero over every sample of the same run:
@@ -87,7 +89,7 @@ The cell margins behind the two SNM rows, smallest lobe or smallest zero over ev
 |---|---|---|
 | SNM | 245.0 mV (sf, 85 C) | 149.0 mV (ff) |
 | SVNM | 340.7 mV (fs, 85 C) | 318.6 mV (fs) |
-| SINM | 7.4 uA (ss, -20 C) | 74.1 uA (fs) |
+| SINM | 7.3 uA (ss, -20 C) | 74.1 uA (fs) |
 
 The retention bias, vvss, spans 0.250 V (fs, -20 C) to 0.411 V (sf, 85 C) over the 400 hold samples, with the
 replica row's 16 cells on vvss beside the array's 256. That is 11 mV above the footer's 0.40 V budget at sf and
@@ -138,6 +140,11 @@ klayout module. The kit is IHP SG13G2 under `$PDK_ROOT`.
 
 `make check` is what CI runs, through `.ci/run`. It prints signoff/pending, the list of every figure not yet met
 and every part not yet built, each with its reason.
+
+CI must take at most 200 CPU minutes, so that a 2-core machine finishes within CI's 120-minute limit. The `.ci/run`
+of commit e879cc8 took 250.9 CPU minutes (GNU time, every child counted) and 34 minutes of wall time on 8 cores;
+the macro and wake benches took 160.6 of them. doc/benches.rst gives the cost of every bench and the four
+integration settings that were tried on the whole-macro decks and not kept.
 
 | Folder | Contents |
 |---|---|
