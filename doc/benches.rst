@@ -483,10 +483,10 @@ about 9 minutes. The strobe bench simulates one search from a stored state, abou
 took about 50 s, so its 100 samples over five corners cost about what its 20 at tt did. Both circuit faults rerun
 flag_glitch at five corners, about 50 s a run, where they reran the 20-sample strobe bench. hold_snm's array deck
 leaves out the transistors that carry no current in retention (see the bench table above): at tt, 4 samples at each
-temperature took 29 CPU s in all against 49 s with the whole cells, with the same figures to 0.1 mV; and the Python
-of both SNM benches sets OpenBLAS to one thread, because numpy otherwise starts one on every core at import.
-read_snm was counted and left as it is: in the CI run its 200 runs took 2.6 CPU minutes, 0.8 s a run, one ngspice
-run of two halves and the footer each, with nothing in it done twice.
+temperature (``signoff sim`` outside CI, schematic) took 29 CPU s in all against 49 s with the whole cells, with the
+same figures to 0.1 mV; and the Python of both SNM benches sets OpenBLAS to one thread, because numpy otherwise
+starts one on every core at import. read_snm was counted and left as it is: in the CI run its 200 runs took 2.6 CPU
+minutes, 0.8 s a run, one ngspice run of two halves and the footer each, with nothing in it done twice.
 
 The extracted rows are not what makes the macro bench costly. The design review of the signed-off macro ran it at
 tt on commit b1a9e53 with extracted and with schematic rows side by side: 1,920 CPU s for 9,242 timepoints against

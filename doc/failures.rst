@@ -196,4 +196,5 @@ In the first CI run of the one-search strobe bench (commit b67d40b), sample 11 a
 fine sweep of the trip point found no crossing. The coarse sweep had put the crossing at 0.594 V, so the fine sweep
 ran from 0.600 V, and the flag fell between its first two points (0.636 V of flag at 0.600 V, 0.152 V at 0.598 V).
 ngspice's measure reported the point as out of the interval. The fine sweep now starts two 2 mV steps above the
-coarse point; rerun on that sample's deck outside CI it found the trip point at 0.5996 V and a margin of 392 ps.
+coarse point; rerun on that sample's deck outside CI (extracted rows) it found the trip point at 0.5996 V and a
+margin of 392 ps.

@@ -87,26 +87,33 @@ def retention_halves(netlist):
     return high + [".ends hold_half_high"] + low + [".ends hold_half_low"]
 
 
+def bench_deck(deck, first, leave_out=None):
+    """A deck of benches/ for a command bench: its title, the lines first (the run's models and cells), then its body
+    with each .include named by its full path, less the includes that leave_out matches."""
+    if not deck.is_file():
+        raise BenchError(f"{deck}: no such deck")
+    title, *body = deck.read_text().splitlines()
+    lines = [title, *first]
+    for line in body:
+        found = re.match(r"\.include\s+(\S+)", line)
+        if found and leave_out and re.match(leave_out, found.group(1)):
+            continue
+        if found:
+            path = (deck.parent / found.group(1)).resolve()
+            if not path.is_file():
+                raise BenchError(f"{path}: no such file, run make benches")
+            line = f".include {path}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def array_deck(header, netlist):
-    """benches/hold_snm.sp with the run's models, cells and retention halves, and its includes made absolute."""
-    if not ARRAY_DECK.is_file():
-        raise BenchError(f"{ARRAY_DECK}: no such deck")
+    """benches/hold_snm.sp with the run's models, cells and retention halves."""
     try:
         cells = Path(netlist).read_text()
     except OSError as error:
         raise BenchError(f"{netlist}: {error.strerror}") from None
-    title, *body = ARRAY_DECK.read_text().splitlines()
-
-    lines = [title, f".include {header}", f".include {netlist}", *retention_halves(cells)]
-    for line in body:
-        found = re.match(r"\.include\s+(\S+)", line)
-        if found:
-            path = (ARRAY_DECK.parent / found.group(1)).resolve()
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file, run benches/gen_hold_snm.py")
-            line = f".include {path}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    return bench_deck(ARRAY_DECK, [f".include {header}", f".include {netlist}", *retention_halves(cells)])
 
 
 def halves_deck(header, netlist, seed, vvss, supply):

@@ -16,7 +16,7 @@ import numpy as np
 from benches.gen_row_benches import BITS, REPLICA, WORD, fixture, stored_state
 from measure import model_params
 from measure.function_post import MeasureError, read_waves, signal
-from measure.hold_bench import BenchError, simulate
+from measure.hold_bench import BenchError, bench_deck, simulate
 from measure.model_params import ParameterError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -144,25 +144,9 @@ def timing_deck(header, netlist, cells, vth_replica):
 
 
 def row_search_deck(header, netlist, cells):
-    """benches/row_search.sp with the run's models and cells in place of its own includes.
-
-    The deck's generated parts are included beside it in benches/, so they are named by their full path here.
-    """
-    if not ROW_SEARCH.is_file():
-        raise BenchError(f"{ROW_SEARCH}: no such deck")
-    title, *body = ROW_SEARCH.read_text().splitlines()
-    lines = [title, f".include {header}", f".include {netlist}", f".include {cells}"]
-    for line in body:
-        if re.match(r"^\.include\s+\.\./spice/", line):
-            continue
-        part = re.match(r"^\.include\s+(\S+\.inc)\s*$", line)
-        if part:
-            path = ROW_SEARCH.parent / part.group(1)
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file, run benches/gen_row_benches.py")
-            line = f".include {path}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
+    """benches/row_search.sp with the run's models and cells in place of its own includes of spice/."""
+    return bench_deck(ROW_SEARCH, [f".include {header}", f".include {netlist}", f".include {cells}"],
+                      leave_out=r"\.\./spice/")
 
 
 # parameters

@@ -401,7 +401,7 @@ def test_array_deck_fails_without_its_files(tmp_path, monkeypatch):
     deck = tmp_path / "hold_snm.sp"
     deck.write_text("hold_snm\n.include hold_snm_ties.inc\n.end\n")
     monkeypatch.setattr(hold_bench, "ARRAY_DECK", deck)
-    with pytest.raises(hold_bench.BenchError, match="run benches/gen_hold_snm.py"):
+    with pytest.raises(hold_bench.BenchError, match="no such file, run make benches"):
         hold_bench.array_deck("/run/header.spice", str(netlist))
 
 
