@@ -372,13 +372,16 @@ together (the figure cam_row.wiring_fF).
 Run time
 --------
 
-CI must stay within 200 CPU minutes, user and system time of every child of ``.ci/run`` counted, so that a
-2-core machine finishes it within its 120-minute limit. The ``.ci/run`` of commit e879cc8 on a
-fresh clone, with an empty HOME and a read-only copy of the shared documents beside it, ran under GNU time on 8
-cores (2026-12-25). It exited 0 with both configurations at SIGNOFF PASS in 33 minutes 47 s of wall time, and took
-14,929 s of user and 124 s of system time: 250.9 CPU minutes, against about 450 before this work. The budget is not
-met: the total is 51 minutes over it, and a 2-core machine would need at least 125 minutes. signoff/pending holds the
-miss (row ci:cpu_minutes).
+CI must stay within 200 CPU minutes, user and system time of every child of ``.ci/run`` counted, so that a 2-core
+machine finishes it within its 120-minute limit. The ``.ci/run`` of commit e879cc8 on a fresh clone, with an empty
+HOME and a read-only copy of the shared documents beside it, ran under GNU time on 8 cores (2026-12-25). It exited 0
+with both configurations at SIGNOFF PASS in 33 minutes 47 s of wall time, and took 14,929 s of user and 124 s of
+system time: 250.9 CPU minutes, against about 450 before this work. The budget is not met: the total is 51 minutes
+over it, and a 2-core machine would need at least 125 minutes. signoff/pending holds the miss (row ci:cpu_minutes).
+A second ``.ci/run`` the same way, of commit 28c6feb (the two command benches' deck writer shared, which writes the
+same decks), exited 0 with both configurations at SIGNOFF PASS and the same figures in 36 minutes 9 s, and took
+15,926 s of user and 131 s of system time: 267.6 CPU minutes. The same decks thus vary by about 7% in CPU time from
+run to run (the macro bench took 133.3 minutes there against 123.7); the table below is of the first run.
 
 CPU by bench, from the same run. A sampler outside the run read every process on the machine, on which
 nothing else ran, from /proc ten times a second and kept each one's last user and system time, and each process is counted under the bench whose

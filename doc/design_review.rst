@@ -331,7 +331,8 @@ run recorded in the testbench notes (CI run of commit e879cc8) unless the row na
      - A budget of 200 core-minutes, with every bench costed by name in the testbench notes.
      - CI run of commit e879cc8 under GNU time: 250.9 CPU minutes (about 450 before), 34 minutes of wall time on 8
        cores, both configurations SIGNOFF PASS. Not met: 51 minutes over the budget, about 125 minutes on 2
-       cores; held open in signoff/pending (ci:cpu_minutes) after four recorded attempts.
+       cores; held open in signoff/pending (ci:cpu_minutes) after four recorded attempts. A second CI run, of
+       commit 28c6feb, took 267.6 CPU minutes with the same figures.
    * - 35
      - The plan's named savings (a looser reltol) came to nothing, and its stage table left out hold_snm, read_snm,
        flag_glitch and row_search.

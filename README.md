@@ -142,9 +142,9 @@ klayout module. The kit is IHP SG13G2 under `$PDK_ROOT`.
 and every part not yet built, each with its reason.
 
 CI must take at most 200 CPU minutes, so that a 2-core machine finishes within CI's 120-minute limit. The `.ci/run`
-of commit e879cc8 took 250.9 CPU minutes (GNU time, every child counted) and 34 minutes of wall time on 8 cores;
-the macro and wake benches took 160.6 of them. doc/benches.rst gives the cost of every bench and the four
-integration settings that were tried on the whole-macro decks and not kept.
+of commit e879cc8 took 250.9 CPU minutes (GNU time, every child counted) and 34 minutes of wall time on 8 cores; the
+macro and wake benches took 160.6 of them. A second run, of commit 28c6feb, took 267.6. doc/benches.rst gives the
+cost of every bench and the four integration settings that were tried on the whole-macro decks and not kept.
 
 | Folder | Contents |
 |---|---|
