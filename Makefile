@@ -77,6 +77,25 @@ crossings: layout
 	done; \
 	exit $$status
 
+# pd raised across an idle cycle, a write and a read at tt and ss, outside CI: 36 whole-macro runs of about
+# 100 ns each. PD_SWEEP_TIMES are the rows' pd_at in crossings/pd_sweep.toml, in ns: 0.2, 1 and 5 ns into the
+# high phase of the cycle under test, 0.2, 5 and 9 ns into its low phase. PD_SWEEP_JOBS runs that are each
+# one ngspice thread, in one --out folder per corner.
+PD_SWEEP_TIMES := 42.2 43 47 52.2 57 61
+PD_SWEEP_CORNERS := tt ss
+PD_SWEEP_JOBS ?= 1
+
+.PHONY: pd-sweep
+
+pd-sweep: layout
+	@mkdir -p build/pd_sweep; status=0; \
+	for corner in $(PD_SWEEP_CORNERS); do \
+	  $(SIGNOFF) sim crossings/pd_sweep.toml pd_sweep --corner $$corner -j $(PD_SWEEP_JOBS) \
+	    --out build/pd_sweep/$$corner > build/pd_sweep/$$corner.txt 2>&1 || status=1; \
+	  cat build/pd_sweep/$$corner.txt; \
+	done; \
+	exit $$status
+
 # datasheet plots from transistor runs, outside CI
 PLOT_PYTHON ?= $(PYTHON)
 PLOT_RUNS := build/plots

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Writes the generated parts of the word-row decks (row_search, flag_glitch and strobe) and flag_glitch's windows."""
+"""Writes the generated parts of the word-row decks (row_search, flag_glitch, strobe and latch_edges) and flag_glitch's windows."""
 import json
 from pathlib import Path
+
+from gen_benches import Host, wrap
 
 BITS = 16
 WORD = 0x5A3C
@@ -245,8 +247,224 @@ def strobe():
              for bit in range(BITS)])
 
 
+# latch_edges: the sequencer drives one column of each driver kind per bit and one row with its replica. In the
+# hold cycles every input for the next cycle changes HOLD after the rising edge, and the next key and data are the
+# complement of the current ones, so they wait at the latches through the whole high phase. In the setup cycles
+# the complement of the previous cycle's inputs stands from HOLD after the previous edge, with its operation
+# repeated, and the cycle's own inputs arrive SETUP before its rising edge: a late capture writes or searches the
+# wrong word, which the function checks see.
+EDGES_FIRST = 2.0
+EDGES_HOLD = 0.5   # ns after the rising edge of clk at the pins, the hold time of the datasheet
+EDGES_SETUP = 0.5  # ns before the rising edge of clk at the pins, the setup time of the datasheet
+EDGES_PLAN = [(1, "write"), (2, "search"), (3, "search"), (4, "write"), (5, "search"), (6, "read"),
+              (7, "write"), (8, "search")]
+EDGES_SETUP_CYCLES = (7, 8)
+EDGES_CHECK = 17.5  # ns after a rising edge: cells and flag of that cycle
+EDGES_STOP = 18.0   # ns after the last rising edge
+MASK = 0xFFFF
+
+
+def edges_edge(cycle):
+    return EDGES_FIRST + PERIOD * cycle
+
+
+def edges_inputs(cycle):
+    """Key and data of the operation taken at a hold cycle: complements from one cycle to the next."""
+    data = WORD if cycle % 2 else ~WORD & MASK
+    return {"key": ~data & MASK, "data": data}
+
+
+def edges_first_word():
+    return ~edges_inputs(1)["data"] & MASK
+
+
+def edges_schedule(release):
+    """Changes at the pins as (time, operation, key, data), and the operations taken as {cycle: (kind, key, data)}.
+
+    A setup write takes the stored word with every other bit inverted, key equal to data, so that the next
+    cycle's complement key differs from the word; a setup search takes the stored word as its key (a hit)."""
+    changes, taken = [], {}
+    stored = edges_first_word()
+    previous = None
+    for cycle, kind in EDGES_PLAN:
+        if cycle in EDGES_SETUP_CYCLES:
+            if kind == "write":
+                key = data = stored ^ 0xAAAA
+            else:
+                key, data = stored, ~stored & MASK
+            last_kind, last_key, last_data = previous
+            changes.append((edges_edge(cycle - 1) + EDGES_HOLD, last_kind, ~last_key & MASK, ~last_data & MASK))
+            changes.append((edges_edge(cycle) - EDGES_SETUP, kind, key, data))
+        else:
+            values = edges_inputs(cycle)
+            key, data = values["key"], values["data"]
+            changes.append((release if cycle == 1 else edges_edge(cycle - 1) + EDGES_HOLD, kind, key, data))
+        taken[cycle] = previous = (kind, key, data)
+        if kind == "write":
+            stored = data
+    _, key, data = previous
+    changes.append((edges_edge(EDGES_PLAN[-1][0]) + EDGES_HOLD, "none", ~key & MASK, ~data & MASK))
+    return changes, taken
+
+
+def edges_host():
+    host = Host()
+    host.set(0.0, pd=1)
+    release = edges_edge(0) + 1.0
+    host.set(release, pd=0)
+    changes, taken = edges_schedule(release)
+    for time, kind, key, data in changes:
+        levels = {"search_en": int(kind == "search"), "write_en": int(kind == "write"), "read_en": int(kind == "read")}
+        levels |= {f"addr{bit}": 0 for bit in range(4)}
+        levels |= {f"key{bit}": (key >> bit) & 1 for bit in range(BITS)}
+        levels |= {f"wdata{bit}": (data >> bit) & 1 for bit in range(BITS)}
+        host.set(time, **levels)
+    return host, release, taken
+
+
+def edges_fixture():
+    ports = (["clk", "pd", "search_en", "write_en", "read_en"] + names("addr")[:4] + ["gclk", "iso", "sleep", "wake",
+             "pre_b", "srch", "wr", "sae"] + names("ws") + ["ready", "vdd", "vss"])
+    lines = ["* sequencer and retention switches", wrap("xctrl " + " ".join(ports) + " cam_ctrl"),
+             "xhead sleep vdd vvdd vss header", "xfoot wake vvss vss footer",
+             "xlready lready ready vh vss sg13g2_inv_1", "xcready ready vss cparasitic c=10f", "",
+             "* control wires across the macro, and the loads left out",
+             "* The other 14 rows' matchline precharge gates, the 16 sense amplifiers and the other 15 word-line",
+             "* drivers are lumped. The clamps on iso are not timed here."]
+    for net in ("gclk", "srch", "pre_b", "iso", "wr", "sae"):
+        lines.append(f"xw_{net} {net} vss cparasitic c=12f")
+    lines += ["xmload_pre_b vvdd pre_b vvdd vvdd sg13_lv_pmos w=8.4u l=0.13u",
+              "xcload_sae sae vss cparasitic c=90f", "xcload_iso iso vss cparasitic c=50f"]
+    lines += [f"xcload_ws{word} ws{word} vss cparasitic c=2f" for word in range(1, BITS)]
+    lines += ["", "* write drivers, and the bitline load of the other 15 rows"]
+    lines += [f"xwd{bit} wdata{bit} gclk wr iso bl{bit} blb{bit} vvdd vss write_driver" for bit in range(BITS)]
+    lines += [f"xcload_{line} {line} vss cparasitic c=10f" for line in names("bl") + names("blb")]
+    lines += [""] + drivers()
+    lines += ["", "* row under test on word 0, with its word-line driver, bitline precharge and flag load",
+              f"xrow {COLUMNS}\n+ wl pre_b strobe iso match ml vdd vvdd vvss vss cam_row",
+              "xwl0 ws0 iso wl vvdd vss wl_driver"]
+    lines += [f"xpc{bit} bl{bit} blb{bit} pre_b vdd bl_precharge" for bit in range(BITS)]
+    lines += FLAG_LOAD + [""] + replica() + [""]
+    lines += ["* stored words, held from retention: .ic on the high node of every cell"]
+    for row, word in (("xrow", edges_first_word()), ("xreplica", REPLICA)):
+        lines += [f".ic v({row}.xbit{bit}_{'q' if (word >> bit) & 1 else 'qb'})={{vdd}}" for bit in range(BITS)]
+    return lines
+
+
+def edges_measures(taken):
+    """Both margins of every cycle, the hold and setup figures, and the function of the row."""
+    half = "val='vdd/2'"
+    lines = ["* latches close at gclkb falling in the column drivers, at stretch rising in the sequencer"]
+    margins, holds, errors = [], [], []
+    for cycle, kind in EDGES_PLAN:
+        rise, late = edges_edge(cycle), edges_edge(cycle) - 1.0
+        starts = {"search": ["srch"], "write": ["wr", "wl"], "read": ["wl"]}[kind]
+        lines += [f"* cycle {cycle}: {kind}{', inputs at the setup time' if cycle in EDGES_SETUP_CYCLES else ''}",
+                  f".meas tran clk{cycle} when v(clk)=vdd/2 rise=1 td={late:g}n",
+                  f".meas tran close{cycle}_key when v(xsl0.gclkb)=vdd/2 fall=1 td={late:g}n",
+                  f".meas tran close{cycle}_data when v(xwd0.gclkb)=vdd/2 fall=1 td={late:g}n",
+                  f".meas tran close{cycle}_seq when v(xctrl.stretch)=vdd/2 rise=1 td={late:g}n"]
+        for net in starts:
+            lines += [f".meas tran start{cycle}_{net} when v({net})=vdd/2 rise=1 td={late:g}n",
+                      f".meas tran end{cycle}_{net} when v({net})=vdd/2 fall=1 td={rise + PERIOD / 4:g}n"]
+        lines += [f".meas tran move{cycle}_key when v(xsl0.key_held)=vdd/2 cross=1 td={rise:g}n",
+                  f".meas tran move{cycle}_data when v(xwd0.d)=vdd/2 cross=1 td={rise:g}n",
+                  f".meas tran closed{cycle} param='max(max(close{cycle}_key, close{cycle}_data), close{cycle}_seq)'",
+                  f".meas tran start{cycle} param='{nested('min', [f'start{cycle}_{net}' for net in starts])}'",
+                  f".meas tran end{cycle} param='{nested('max', [f'end{cycle}_{net}' for net in starts])}'",
+                  f".meas tran rise_margin{cycle} param='start{cycle} - closed{cycle}'",
+                  f".meas tran fall_margin{cycle} param='min(move{cycle}_key, move{cycle}_data) - end{cycle}'",
+                  f".meas tran hold{cycle} param='closed{cycle} - clk{cycle}'"]
+        if cycle not in EDGES_SETUP_CYCLES:
+            lines.append(f".meas tran host{cycle} when v(key0)=vdd/2 cross=1 td={rise:g}n")
+            holds.append(cycle)
+        margins += [f"rise_margin{cycle}", f"fall_margin{cycle}"]
+
+    # setup: each setup cycle's inputs from the pin to the latch output, against the latch closing
+    lines.append("* setup cycles: pin to latch output with the latch open, and the latch closing after it")
+    setups, dq = [], []
+    for cycle, kind in EDGES_PLAN:
+        if cycle not in EDGES_SETUP_CYCLES:
+            continue
+        at = edges_edge(cycle) - EDGES_SETUP - 0.05
+        pin, latch, close = {"write": ("wdata0", "xwd0.d", "data"), "search": ("key0", "xsl0.key_held", "key")}[kind]
+        enable = f"{kind}_en"
+        lines += [f".meas tran dq{cycle}_{close} trig v({pin}) {half} cross=1 td={at:g}n "
+                  f"targ v({latch}) {half} cross=1 td={at:g}n",
+                  f".meas tran dq{cycle}_enable trig v({enable}) {half} rise=1 td={at:g}n "
+                  f"targ v(xctrl.{kind}_q) {half} rise=1 td={at:g}n",
+                  f".meas tran in{cycle}_{close} when v({latch})=vdd/2 cross=1 td={at:g}n",
+                  f".meas tran in{cycle}_enable when v(xctrl.{kind}_q)=vdd/2 rise=1 td={at:g}n",
+                  f".meas tran setup{cycle} param='min(close{cycle}_{close} - in{cycle}_{close}, "
+                  f"close{cycle}_seq - in{cycle}_enable)'"]
+        setups.append(f"setup{cycle}")
+        dq += [f"dq{cycle}_{close}", f"dq{cycle}_enable"]
+
+    # function: the row's cells after each write and at the end, and its flag after each search
+    word = edges_first_word()
+    checks, flag_delays, flag = [], [], 0
+    for cycle, kind in EDGES_PLAN:
+        _, key, data = taken[cycle]
+        if kind == "write":
+            word = data
+            checks.append((f"cell{cycle}", f"cells after the write of cycle {cycle}", word, edges_edge(cycle)))
+        if kind == "search":
+            name = f"flag{cycle}"
+            lines.append(f".meas tran {name} find v(match) at={edges_edge(cycle) + EDGES_CHECK:g}n")
+            errors.append(f"({name} {'<' if key == word else '>'} vdd/2)")
+            if int(key == word) != flag:
+                flag = int(key == word)
+                lines.append(f".meas tran flag_delay{cycle} when v(match)=vdd/2 {'rise' if flag else 'fall'}=1 "
+                             f"td={edges_edge(cycle):g}n")
+                flag_delays.append(f"(flag_delay{cycle} - clk{cycle})")
+    checks.append(("cellend", "cells at the end", word, edges_edge(EDGES_PLAN[-1][0])))
+    for prefix, title, value, edge in checks:
+        lines.append(f"* {title}")
+        for bit in range(BITS):
+            sign = "" if (value >> bit) & 1 else "-"
+            name = f"{prefix}_{bit}"
+            lines.append(f".meas tran {name} find par('{sign}(v(xrow.xbit{bit}_q)-v(xrow.xbit{bit}_qb))') "
+                         f"at={edge + EDGES_CHECK:g}n")
+            errors.append(f"({name} < vdd/2)")
+    lines += [wrap(".meas tran edge_errors param='" + " + ".join(errors) + "'"), ""]
+
+    lines += ["* figures: both margins, the latches' closing after clk and the host's hold, the setup cycles' slack",
+              wrap(f".meas tran margin_ps param='1e12*{nested('min', margins)}/(edge_errors == 0)'"),
+              wrap(f".meas tran rise_margin_ps param='1e12*{nested('min', margins[0::2])}'"),
+              wrap(f".meas tran fall_margin_ps param='1e12*{nested('min', margins[1::2])}'"),
+              wrap(f".meas tran close_after_clk_ns param='1e9*{nested('max', [f'hold{c}' for c in holds])}'"),
+              wrap(".meas tran host_hold_ns param='1e9*" + nested("min", [f"(host{c} - clk{c})" for c in holds])
+                   + "'"),
+              wrap(f".meas tran setup_slack_ns param='1e9*{nested('min', setups)}'"),
+              wrap(f".meas tran dq_ns param='1e9*{nested('max', dq)}'"),
+              "* the flag's move at half supply after clk, in each search that moves it",
+              wrap(f".meas tran flag_after_clk_ns param='1e9*{nested('max', flag_delays)}'")]
+    return lines
+
+
+def nested(function, terms):
+    expression = terms[0]
+    for term in terms[1:]:
+        expression = f"{function}({expression}, {term})"
+    return expression
+
+
+def latch_edges():
+    host, release, taken = edges_host()
+    stop = edges_edge(EDGES_PLAN[-1][0]) + EDGES_STOP
+    setups = " and ".join(str(cycle) for cycle in EDGES_SETUP_CYCLES)
+    write("latch_edges_host.inc", [f"* pd released at {release:g} ns, the next inputs {EDGES_HOLD:g} ns after each "
+                                   f"rising edge, those of cycles {setups} {EDGES_SETUP:g} ns before it, stop at "
+                                   f"{stop:g} ns"] + host.sources())
+    write("latch_edges_fixture.inc", edges_fixture())
+    write("latch_edges_meas.inc", edges_measures(taken))
+    nodes = [f"v(xrow.xbit{bit}_{side})" for bit in range(BITS) for side in ("q", "qb")]
+    write("latch_edges_save.inc", ["* storage nodes of the row under test", wrap(".save " + " ".join(nodes))])
+
+
 if __name__ == "__main__":
     row_fixture()
     row_search()
     flag_glitch()
     strobe()
+    latch_edges()

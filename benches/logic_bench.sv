@@ -8,6 +8,7 @@ module logic_bench;
   localparam real PrechargeDelay = 0.5;
   localparam real ResetSettle = 5.0;
   localparam int Patience = 4;
+  localparam real EntrySettle = 2.0;
 
   // host registers
   logic clk = 1'b0;
@@ -29,12 +30,16 @@ module logic_bench;
   // checking
   int failures = 0;
   bit armed = 1'b0;
-  logic [15:0][15:0] words;
-  logic [15:0] expected_match = '0, expected_rdata = '0;
+  logic [15:0][15:0] words, other_words;
+  logic [15:0] expected_match = '0, expected_rdata = '0, other_rdata = '0;
   realtime clock_fall = 0.0;
   realtime least_precharge_delay = Period;
   bit active_fall = 1'b0;
-  bit leaking = 1'b0, double_select = 1'b0;
+  bit double_select = 1'b0, in_retention = 1'b0, latch_open = 1'b0;
+  realtime pd_rise = -Period, pulses_fell = 0.0, longest_tail = 0.0;
+  realtime closed_at[2] = '{0.0, 0.0};
+  realtime least_close_to_pulse[2] = '{Period, Period}, least_pulse_to_open[2] = '{Period, Period};
+  int tails = 0, closings = 0, openings = 0;
   string sdf_path;
 
   cam_ctrl dut (
@@ -54,18 +59,21 @@ module logic_bench;
     $sdf_annotate(sdf_path, dut);
   end
 
+  string step = "";
+
   task automatic fail(input string message);
     failures++;
-    $display("FAIL %0.3f ns: %s", $realtime, message);
+    $display("FAIL %0.3f ns: %s%s", $realtime, step, message);
   endtask
 
   // Search-line and write drivers
-  // The array takes the key and data held at the rising edge of gclk. The drivers' latches open again at
-  // its falling edge, within a gate delay of srch and wr falling, and that race is the transistor benches'.
-  always @(posedge gclk) begin
-    key_held <= key;
-    data_held <= wdata;
-  end
+  // Their key and data latches are transparent while gclk is low, so one left open in a pulse shows as a
+  // wrong word. cam_model reads the key only at the rising edge of srch, and the latch check covers the rest.
+  always @(gclk, key, wdata)
+    if (gclk !== 1'b1) begin
+      key_held = gclk === 1'b0 ? key : 'x;
+      data_held = gclk === 1'b0 ? wdata : 'x;
+    end
 
   // Cells and flags
   for (genvar w = 0; w < 16; w++) begin : g_word
@@ -109,16 +117,89 @@ module logic_bench;
 
   initial #ResetSettle armed = 1'b1;
 
-  // Pulses while ready is low or pd high
-  always @(armed, ready, pd, srch, wr, sae, ws) begin
-    if (!armed) leaking = 1'b0;
-    else if ((ready !== 1'b1 || pd !== 1'b0) && {srch, wr, sae, ws} !== '0) begin
-      if (!leaking)
-        fail($sformatf("operation pulse with ready %b, pd %b: srch %b, wr %b, sae %b, ws %h",
-                       ready, pd, srch, wr, sae, ws));
-      leaking = 1'b1;
-    end else leaking = 1'b0;
+  // Pulses around pd
+  // pd may cut a pulse but never start one. A pulse can still reach the pins just after pd rises when a
+  // clock edge before pd launched it: that of the operation taken at the last rising edge, in the high
+  // phase, or sae after a read's falling edge. Any other pulse that rises while pd is high or ready is
+  // low fails, and every pulse must have ended when retention is checked.
+  wire [18:0] pulses = {srch, wr, sae, ws};
+  logic [18:0] pulses_before = '0, high_phase_pulses = '0, low_phase_pulses = '0, launched = '0;
+
+  always @(posedge clk)
+    if (ready === 1'b1 && pd === 1'b0) begin
+      if (write_en) high_phase_pulses = {3'b010, 16'h0001 << addr};
+      else if (read_en) high_phase_pulses = {3'b000, 16'h0001 << addr};
+      else if (search_en) high_phase_pulses = {3'b100, 16'h0000};
+      else high_phase_pulses = '0;
+      low_phase_pulses = !write_en && read_en ? {3'b001, 16'h0000} : '0;
+    end else {high_phase_pulses, low_phase_pulses} = '0;
+
+  always @(posedge pd) begin
+    pd_rise = $realtime;
+    launched = clk === 1'b1 ? high_phase_pulses : low_phase_pulses;
   end
+
+  always @(pulses) begin
+    for (int b = 0; b < 19; b++)
+      if (armed && pulses_before[b] === 1'b0 && pulses[b] !== 1'b0 &&
+          (ready !== 1'b1 || pd !== 1'b0 && launched[b] !== 1'b1))
+        fail($sformatf("a pulse that no clock edge launched rose with ready %b, pd %b: srch %b, wr %b, sae %b, ws %h",
+                       ready, pd, srch, wr, sae, ws));
+    if (armed && pd === 1'b1 && pulses_before !== '0 && pulses === '0) begin
+      tails++;
+      if ($realtime - pd_rise > longest_tail) longest_tail = $realtime - pd_rise;
+    end
+    pulses_before = pulses;
+  end
+
+  // Nothing leaves its retention level while pd is high and ready low.
+  wire [24:0] levels = {gclk, iso, sleep, wake, pre_b, srch, wr, sae, ws, ready};
+  localparam logic [24:0] RetentionLevels = {5'b11100, 20'h00000};
+  logic [24:0] levels_before = '0;
+
+  always @(levels) begin
+    in_retention = pd === 1'b1 && ready === 1'b0;
+    for (int b = 0; b < 25; b++)
+      if (armed && in_retention && levels_before[b] === RetentionLevels[b] && levels[b] !== RetentionLevels[b])
+        fail($sformatf({"an output left its retention level: gclk %b, iso %b, sleep %b, wake %b, pre_b %b, ",
+                        "srch %b, wr %b, sae %b, ws %h, ready %b"}, gclk, iso, sleep, wake, pre_b, srch, wr, sae,
+                       ws, ready));
+    levels_before = levels;
+  end
+
+  // Input latches closed around every pulse
+  // The sequencer's latches are transparent while stretch is low, the drivers' while gclk is low.
+  wire stretch = dut.stretch;
+  wire [1:0] closed = {gclk, stretch};
+  wire pulse = srch | wr | (|ws);
+
+  always @(closed, pulse) begin
+    if (armed && pulse !== 1'b0 && closed !== 2'b11) begin
+      if (!latch_open)
+        fail($sformatf("an input latch open in a pulse: stretch %b, gclk %b, srch %b, wr %b, ws %h",
+                       stretch, gclk, srch, wr, ws));
+      latch_open = 1'b1;
+    end else latch_open = 1'b0;
+  end
+
+  for (genvar g = 0; g < 2; g++) begin : g_latches
+    always @(posedge closed[g]) closed_at[g] = $realtime;
+
+    always @(negedge closed[g])
+      if (armed && pulse === 1'b0) begin
+        openings++;
+        if ($realtime - pulses_fell < least_pulse_to_open[g]) least_pulse_to_open[g] = $realtime - pulses_fell;
+      end
+  end
+
+  always @(posedge pulse)
+    if (armed && closed === 2'b11) begin
+      closings++;
+      for (int g = 0; g < 2; g++)
+        if ($realtime - closed_at[g] < least_close_to_pulse[g]) least_close_to_pulse[g] = $realtime - closed_at[g];
+    end
+
+  always @(negedge pulse) pulses_fell = $realtime;
 
   always @(ws) begin
     if (armed && $countones(ws) > 1) begin
@@ -148,12 +229,14 @@ module logic_bench;
       fail("no precharge in the low phase before this rising edge");
 
   // Flags and rdata against the words written
+  // iso clears them through wake and the ready flop, so an edge just after pd rose is left out.
   always @(posedge clk)
-    if (armed) begin
+    if (armed && !(pd === 1'b1 && $realtime - pd_rise < EntrySettle)) begin
       for (int w = 0; w < 16; w++)
         if (match[w] !== expected_match[w])
           fail($sformatf("flag %0d is %b, expected %b", w, match[w], expected_match[w]));
-      if (rdata !== expected_rdata) fail($sformatf("rdata is %h, expected %h", rdata, expected_rdata));
+      if (rdata !== expected_rdata && rdata !== other_rdata)
+        fail($sformatf("rdata is %h, expected %h", rdata, expected_rdata));
     end
 
   // Host
@@ -197,8 +280,8 @@ module logic_bench;
       waited++;
     end while (!taken && waited < Patience);
     if (!taken) fail($sformatf("operation not taken in %0d cycles", Patience));
-    else if (write) words[address] = data_value;
-    else if (read) expected_rdata = words[address];
+    else if (write) {words[address], other_words[address]} = {2{data_value}};
+    else if (read) {expected_rdata, other_rdata} = {words[address], other_words[address]};
     else if (search) for (int w = 0; w < 16; w++) expected_match[w] = words[w] == key_value;
   endtask
 
@@ -224,9 +307,9 @@ module logic_bench;
   endtask
 
   task automatic check_retention();
-    if ({iso, sleep, wake, ready, pre_b, gclk} !== 6'b110001)
-      fail($sformatf("in retention iso %b, sleep %b, wake %b, ready %b, pre_b %b, gclk %b",
-                     iso, sleep, wake, ready, pre_b, gclk));
+    if ({iso, sleep, wake, ready, pre_b, gclk, pulses} !== {6'b110001, 19'h0})
+      fail($sformatf("in retention iso %b, sleep %b, wake %b, ready %b, pre_b %b, gclk %b, pulses %h",
+                     iso, sleep, wake, ready, pre_b, gclk, pulses));
   endtask
 
   // pd rises 1 ns after a rising edge, in a cycle with no operation
@@ -262,6 +345,78 @@ module logic_bench;
     pd = 1'b0;
     operate(search, write, read, address, value, value, waited);
     if (waited != 1) fail($sformatf("the operation held from the release waited %0d cycles for ready", waited));
+  endtask
+
+  // pd at any moment
+  // pd rises at a set time after the rising edge that takes a write, a read or no operation, while the next
+  // write (word 7, every bit inverted) is on the pins from the host's usual 1 ns. After a release the array
+  // must hold every word, except that a write cut in its high phase may leave its word old or new.
+  localparam int PdMoments = 14;
+
+  function automatic realtime pd_moment(input int index);
+    case (index)
+      0: return 0.05;
+      1: return 0.1;
+      2: return 0.2;
+      3: return 0.3;
+      4: return 0.5;
+      5: return 1.0;
+      6: return 5.0;
+      7: return 10.05;
+      8: return 10.1;
+      9: return 10.2;
+      10: return 10.3;
+      11: return 10.5;
+      12: return 15.0;
+      default: return 19.5;
+    endcase
+  endfunction
+
+  task automatic power_down_at(input int kind, input int target, input realtime moment);
+    logic [3:0] address;
+    logic [15:0] old_value;
+    int waited;
+    address = target >= 7 ? target + 1 : target;
+    old_value = words[address];
+    search_en = 1'b0;
+    write_en = kind == 0;
+    read_en = kind == 1;
+    addr = kind == 2 ? ~addr : address;
+    key = ~key;
+    wdata = ~words[address];
+
+    @(posedge clk);
+    step = $sformatf("(pd %0.2f ns into a %s) ", moment, kind == 0 ? "write" : kind == 1 ? "read" : "idle cycle");
+    if (ready !== 1'b1) fail("no ready at the rising edge before pd");
+    if (kind == 0) begin
+      {words[address], other_words[address]} = {wdata, moment < Period / 2 ? old_value : wdata};
+    end
+    fork
+      begin
+        #moment pd = 1'b1;
+        {expected_match, expected_rdata, other_rdata} = '0;
+      end
+      begin
+        #HostDelay;
+        write_en = 1'b1;
+        read_en = 1'b0;
+        addr = 4'd7;
+        wdata = ~words[7];
+      end
+    join
+
+    @(posedge clk);
+    #HostDelay;
+    write_en = 1'b0;
+    check_retention();
+    for (int w = 0; w < 16; w++)
+      if (stored[w] !== words[w] && stored[w] !== other_words[w])
+        fail($sformatf("word %0d holds %h, expected %h", w, stored[w], words[w]));
+    hold_retention(1);
+    release_with(1'b0, 1'b0, 1'b0, ~addr, ~key);
+    for (int w = 0; w < 16; w++) read_word(w);
+    if (words[address] !== other_words[address]) write_word(address, words[address]);
+    step = "";
   endtask
 
   initial begin
@@ -313,7 +468,18 @@ module logic_bench;
     search_key(16'h2DB4);
     idle();
 
+    // pd at any moment of a write, a read and an idle cycle
+    for (int kind = 0; kind < 3; kind++)
+      for (int m = 0; m < PdMoments; m++) power_down_at(kind, (3 * m + kind) % 15, pd_moment(m));
+
+    if (tails == 0) fail("no pulse was high when pd rose, so the cut was never seen");
+    if (closings == 0 || openings == 0) fail("no pulse between closed input latches, so no margin was measured");
     $display("least delay from the falling edge of clk to pre_b falling: %0.3f ns", least_precharge_delay);
+    $display("longest pulse after pd rose: %0.3f ns", longest_tail);
+    $display("least time from the input latches closing to a pulse rising: %0.3f ns (stretch), %0.3f ns (gclk)",
+             least_close_to_pulse[0], least_close_to_pulse[1]);
+    $display("least time from the pulses falling to an input latch opening: %0.3f ns (stretch), %0.3f ns (gclk)",
+             least_pulse_to_open[0], least_pulse_to_open[1]);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -2,6 +2,7 @@
 """Icarus runs of the sequencer, cam_ctrl, with the kit cells' timing written by OpenSTA."""
 
 import argparse
+import fnmatch
 import os
 import re
 import shutil
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "rtl" / "cam_ctrl.sv"
 MODEL = ROOT / "rtl" / "cam_model.sv"
 MODEL_PARAMS = ROOT / "tests" / "cases" / "cam_model_tt.params"
+CONSTRAINTS = ROOT / "flow" / "cam_ctrl.sdc"
 TOP = "cam_ctrl"
 TOOLS = ("yosys", "sta", "iverilog", "vvp")
 
@@ -32,6 +34,9 @@ MODES = {
 }
 
 TIMING_CHECK_WARNING = "warning: Timing checks are not supported"
+
+# internal nets that logic_bench reaches by name
+PROBED_NETS = ("stretch",)
 
 
 class RunError(Exception):
@@ -91,6 +96,14 @@ def instances(text):
     return found
 
 
+def outputs(text):
+    return re.findall(r"^\s*output\s+(?:\[[^\]]*\]\s*)?(\w+)\s*;", text, re.M)
+
+
+def wires(text):
+    return set(re.findall(r"^\s*(?:wire|input|output)\s+(?:\[[^\]]*\]\s*)?(\w+)\s*;", text, re.M))
+
+
 def write_netlist(files, out):
     raw = out / "cam_ctrl_yosys.v"
     script = "; ".join([
@@ -109,9 +122,12 @@ def write_netlist(files, out):
     strangers = sorted({kind for kind, _ in cells.values() if not kind.startswith("sg13g2_")})
     if not cells or strangers:
         raise RunError(f"the netlist holds cells that are not the kit's: {strangers or 'none at all'}")
+    lost = [net for net in PROBED_NETS if net not in wires(netlist)]
+    if lost:
+        raise RunError(f"the netlist has no net {', '.join(lost)}, which logic_bench reaches by name")
     path = out / "cam_ctrl_netlist.v"
     path.write_text(netlist)
-    return path, cells
+    return path, cells, outputs(netlist)
 
 
 def kit_cells(files, kinds, out):
@@ -120,7 +136,7 @@ def kit_cells(files, kinds, out):
     Icarus stops at the edge-sensitive ifnone paths of some kit cells that cam_ctrl does not use (a21o, mux2,
     xor2 and others), so only the cells in the netlist are compiled."""
     text = files["verilog"].read_text()
-    parts = ["`timescale 1ns/10ps"]
+    parts = ["`timescale 1ns/1ps"]
     for kind in sorted(kinds):
         model = re.search(rf"^module {kind}\b.*?^endmodule", text, re.M | re.S)
         if not model:
@@ -132,6 +148,30 @@ def kit_cells(files, kinds, out):
 
 
 # SDF
+
+def output_loads(text, ports):
+    """The SDC's set_load lines as (load in pF, port pattern), once every output is shown to get exactly one.
+
+    The SDF then carries the delays of the loaded outputs that the flow times."""
+    loads = []
+    for line in text.splitlines():
+        if not re.match(r"\s*set_load\b", line):
+            continue
+        found = re.fullmatch(r"\s*set_load\s+(\d+(?:\.\d*)?)\s+\[get_ports\s+([\w*]+)\]\s*", line)
+        if not found:
+            raise RunError(f"unreadable load in {CONSTRAINTS.name}: {line.strip()}")
+        loads.append((float(found[1]), found[2]))
+    if not loads:
+        raise RunError(f"no set_load line in {CONSTRAINTS.name}")
+    for port in ports:
+        matched = [pattern for _, pattern in loads if fnmatch.fnmatchcase(port, pattern)]
+        if len(matched) != 1:
+            raise RunError(f"output {port} matches {len(matched)} set_load lines in {CONSTRAINTS.name}, not one")
+    for _, pattern in loads:
+        if not any(fnmatch.fnmatchcase(port, pattern) for port in ports):
+            raise RunError(f"set_load on {pattern} in {CONSTRAINTS.name} matches no output")
+    return loads
+
 
 def sdf_tree(text):
     tokens = re.findall(r'\(|\)|"[^"]*"|[^\s()"]+', text)
@@ -226,7 +266,7 @@ def for_icarus(tree, cells):
     return header + kept_cells, sorted(set(notes))
 
 
-def write_sdf(netlist, liberty, cells, out, corner):
+def write_sdf(netlist, liberty, cells, loads, out, corner):
     raw = out / f"cam_ctrl_{corner}.sdf"
     script = out / f"sdf_{corner}.tcl"
     # OpenSTA leaves the reset arcs out of its delay calculation by default and writes them as zero.
@@ -234,6 +274,7 @@ def write_sdf(netlist, liberty, cells, out, corner):
         f"read_liberty {liberty}",
         f"read_verilog {netlist}",
         f"link_design {TOP}",
+        *(f"set_load {load} [get_ports {pattern}]" for load, pattern in loads),
         "set sta_preset_clear_arcs_enabled 1",
         f"write_sdf -divider . -digits 4 -no_timestamp -no_version {raw}",
         "exit",
@@ -310,13 +351,17 @@ def main():
         if missing:
             raise RunError(f"not on the PATH: {', '.join(missing)}")
         files = kit_files()
-        netlist, cells = write_netlist(files, out)
+        netlist, cells, ports = write_netlist(files, out)
+        if not CONSTRAINTS.is_file():
+            raise RunError(f"missing {CONSTRAINTS}")
+        loads = output_loads(CONSTRAINTS.read_text(), ports)
+        print(f"output loads from {CONSTRAINTS.name}: {len(loads)} set_load lines on {len(ports)} outputs")
         kit = kit_cells(files, {kind for kind, _ in cells.values()}, out)
         total = 0
         for corner in mode["corners"]:
             liberty, selection = CORNERS[corner]
             print(f"{mode['top']} at the {corner} corner: {liberty}, {selection} delays")
-            sdf, notes = write_sdf(netlist, files[corner], cells, out, corner)
+            sdf, notes = write_sdf(netlist, files[corner], cells, loads, out, corner)
             for note in notes:
                 print(f"note: {note}")
             image = compile_bench(mode, netlist, kit, files, out, corner, selection)

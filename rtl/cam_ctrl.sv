@@ -2,9 +2,11 @@
 //
 // pd gates clk at the input, so nothing inside is clocked in retention, and a flop with pd as its
 // asynchronous reset raises ready just after the falling edge where the release is sampled.
-// The enables and the address are captured in latches that close at the rising edge and open
-// again only after the delayed falling edge, so the search, write and word-select pulses are
-// plain gates on the clock. sae is cut out of the low phase after a read by a kit clock gate.
+// Every input latch, the sequencer's and the column drivers' alike, closes at the rising edge and
+// opens again only after the delayed falling edge. The search, write and word-select pulses are
+// plain gates on the clock that rise one delay cell after the latches close and fall with the clock,
+// and pd cuts them through an inverter of its own, so a pd edge can end a pulse but never start one.
+// sae is cut out of the low phase after a read by a kit clock gate.
 // The module is built from kit cells, so its retention leakage, its glitch-free pulses and its
 // precharge delay do not depend on technology mapping.
 
@@ -45,7 +47,7 @@ module cam_ctrl (
     output wire ready
 );
 
-  wire clock, clock_n, clock_late, clock_later, clock_active;
+  wire clock, clock_n, clock_late, clock_later, clock_active, pd_n;
   wire stretch, stretch_n;
   wire ready_q, latch_reset_n;
   wire search_q, write_q, read_q;
@@ -74,7 +76,14 @@ module cam_ctrl (
   // The release is sampled on the delayed falling edge, so ready rises after the stretched clock
   // has fallen and pre_b leaves retention with no short high pulse.
   sg13g2_dfrbpq_1 u_ready (.Q(ready_q), .CLK(stretch_n), .D(wake), .RESET_B(wake));
-  sg13g2_and2_1 u_clock_active (.X(clock_active), .A(clock), .B(ready_q));
+
+  // Pulse gate
+  // A pulse rises only once the clock has been high for a delay cell, so every input latch has closed
+  // 0.3 ns or more before it, and falls with the clock. pd takes an inverter of its own: the wake net
+  // drives the footer's gates and is about 0.45 ns slow in the slow library, and ready_q later still,
+  // so a pd edge just after the falling edge, while clock_late is still high, would start a pulse.
+  sg13g2_inv_1 u_pd_n (.Y(pd_n), .A(pd));
+  sg13g2_and4_1 u_clock_active (.X(clock_active), .A(clock), .B(clock_late), .C(pd_n), .D(ready_q));
 
   // Input latches
   // Held in reset while ready is low, so an enable held over the release is taken at the first
@@ -136,7 +145,10 @@ module cam_ctrl (
   // Output drivers
   // Sized for the macro's wire and gate loads. The output stages dominate the retention leakage,
   // so none is larger than its load needs.
-  sg13g2_buf_4 u_gclk_drv (.X(gclk), .A(clock));
+  // gclk opens the column drivers' latches at the delayed falling edge, as stretch opens the
+  // sequencer's, and rises two gates after the clock (the nor and this inverter), so the drivers'
+  // latches close about when the sequencer's do and the inputs' hold time stays short.
+  sg13g2_inv_4 u_gclk_drv (.Y(gclk), .A(stretch_n));
   sg13g2_inv_8 u_iso_drv (.Y(iso), .A(ready_q));
   sg13g2_buf_1 u_sleep_drv (.X(sleep), .A(pd));
   sg13g2_inv_1 u_wake_drv (.Y(wake), .A(pd));

@@ -1,11 +1,16 @@
 """Whole-macro decks: the hand-written decks against the schedule that their generator typed out."""
 import json
 import re
+import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+from benches import gen_benches
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 
 
 def deck(name):
@@ -60,3 +65,163 @@ def test_entry_deck_times_from_the_edge_of_pd():
     rise = nanoseconds(host, r"^\* pd rises at (\S+) ns")
     assert nanoseconds(text, r"settle_at - (\S+)e-9") == rise
     assert nanoseconds(text, r"\(8000e-6 - (\S+)e-9\)") == rise
+    assert nanoseconds(text, r"^meas tran vvss_start find \S+ at=(\S+)n") == rise
+    assert nanoseconds(text, r"^meas tran settle_at when .* td=(\S+)n") == rise
+
+
+def pwl_points(text, source):
+    found = re.search(rf"^{source} \S+ \S+ pwl\((.*?)\)", text, re.MULTILINE | re.DOTALL)
+    assert found, f"no PWL source {source}"
+    values = found.group(1).replace("\n+", " ").split()
+    return [(float(time.rstrip("n")), level) for time, level in zip(values[::2], values[1::2])]
+
+
+def edges(points, rising):
+    """Times at which a PWL of 0 and {vdd} starts a rising or a falling edge."""
+    return [time for (time, level), (_, after) in zip(points, points[1:])
+            if level != after and (after != "0") == rising]
+
+
+def test_entry_raises_pd_in_the_low_phase_after_the_write():
+    host = (BENCHES / "entry_host.inc").read_text()
+    rise = nanoseconds(host, r"^\* pd rises at (\S+) ns")
+    assert edges(pwl_points(host, "v_pd"), rising=True) == [rise]
+    clock = pwl_points(host, "v_clk")
+    fall = max(time for time in edges(clock, rising=False) if time < rise)
+    assert rise - fall == pytest.approx(5.0)
+    assert min(time for time in edges(clock, rising=True) if time > rise) - rise == pytest.approx(5.0)
+    write = pwl_points(host, "v_write_en")
+    assert write[-1][1] == "{vdd}" and write[-1][0] < fall, "the next write must be on the pins when pd rises"
+
+
+def test_pd_sweep_deck_follows_its_host():
+    text = deck("pd_sweep")
+    host = (BENCHES / "pd_sweep_host.inc").read_text()
+    assert nanoseconds(text, r"pd_rise lt (\S+)e-9") == nanoseconds(host, r"falling edge at (\S+) ns")
+    release = nanoseconds(host, r"pd released at (\S+) ns")
+    assert nanoseconds(text, r"^v_pd h_pd 0 pwl\(0 \{vdd\} (\S+)n \{vdd\}") == release
+
+
+def test_pd_sweep_moments_fall_in_both_phases():
+    host = (BENCHES / "pd_sweep_host.inc").read_text()
+    start = nanoseconds(host, r"cycle under test from (\S+) ns")
+    fall = nanoseconds(host, r"falling edge at (\S+) ns")
+    config = tomllib.loads((ROOT / "crossings" / "pd_sweep.toml").read_text())
+    makefile = (ROOT / "Makefile").read_text()
+    listed = [float(time) for time in re.search(r"^PD_SWEEP_TIMES := (.*)$", makefile, re.MULTILINE).group(1).split()]
+    for row in config["spec"]:
+        assert row["at"]["pd_at"] == listed
+        assert row["at"]["operation"] == [0, 1, 2]
+    high = [time for time in listed if start < time < fall]
+    low = [time for time in listed if fall < time < start + 2 * (fall - start)]
+    assert len(high) == 3 and len(low) == 3
+
+
+# The generated checks run in ngspice on known waves: storage nodes, pd and the pulse nets as sources.
+
+def known_waves(tmp_path, stored, control, pd="pwl(0 1.2 3n 1.2 3.1n 0 10n 0 10.1n 1.2)"):
+    lines = ["generated checks on known waves", "vsup vdd 0 1.2", f"vpd pd 0 {pd}",
+             "vwl0 xdut.wl0 0 pwl(0 0 8n 0 8.1n 1.2 12n 1.2 12.1n 0)",
+             "vwl3 xdut.wl3 0 pwl(0 0 20n 0 20.5n 1.1 21n 1.1 21.5n 0)",
+             "vwr xdut.wr 0 pwl(0 0 5n 0 5.2n 1.2 6n 1.2 6.2n 0)",
+             "vsrch xdut.srch 0 pwl(0 0 25n 0 25.5n 0.5 26n 0.5 26.5n 0)"]
+    lines += [f"vwl{word} xdut.wl{word} 0 0" for word in range(1, gen_benches.WORDS) if word != 3]
+    for word, value in enumerate(stored):
+        for bit, level in enumerate(gen_benches.bits(value)):
+            q, qb = gen_benches.storage_nodes(word, bit)
+            lines += [f"vq{word}_{bit} {q} 0 {1.2 if level else 0.3}", f"vqb{word}_{bit} {qb} 0 {0.3 if level else 1.2}"]
+    lines += [".control", "tran 0.1n 40n"] + control + [".endc", ".end"]
+    path = tmp_path / "known.sp"
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    return output, {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)\s*$", output, re.MULTILINE)}
+
+
+def held_pattern():
+    old, new, _ = gen_benches.patterns()
+    held = list(old) + [gen_benches.REPLICA]
+    held[gen_benches.WRITTEN_WORD] = new[gen_benches.WRITTEN_WORD]
+    return held, new
+
+
+def test_word_checks_count_words_cells_and_rows(tmp_path):
+    held, _ = held_pattern()
+    stored = list(held)
+    stored[2] ^= 0b111
+    stored[gen_benches.WORDS] ^= 1 << 5
+    _, figures = known_waves(tmp_path, stored, gen_benches.words_against(held))
+    assert figures["changed_words"] == 2
+    assert figures["changed_cells"] == 4
+    assert figures["changed_mask"] == (1 << 2) + (1 << gen_benches.WORDS)
+    assert figures["least_split_mv"] == pytest.approx(-900, abs=1)
+
+
+def test_word_checks_pass_the_held_pattern(tmp_path):
+    held, _ = held_pattern()
+    _, figures = known_waves(tmp_path, held, gen_benches.words_against(held))
+    assert (figures["changed_words"], figures["changed_cells"], figures["changed_mask"]) == (0, 0, 0)
+    assert figures["least_split_mv"] == pytest.approx(900, abs=1)
+
+
+@pytest.mark.parametrize("held_new, undefined, words, cells", [(0, 1, 0, 0), (1, 0, 1, 6), (0, 0, 1, 4)])
+def test_word_checks_take_the_tested_word_as_the_deck_says(tmp_path, held_new, undefined, words, cells):
+    held, new = held_pattern()
+    word = gen_benches.SWEEP_WORD
+    moved = [bit for bit in range(gen_benches.BITS) if (held[word] ^ new[word]) >> bit & 1][:4]
+    stored = list(held)
+    for bit in moved:
+        stored[word] ^= 1 << bit
+    control = [f"let held_new = {held_new}", f"let undefined = {undefined}"]
+    control += gen_benches.words_against(held, special=(word, new[word])) + ["print tested_word_bits"]
+    _, figures = known_waves(tmp_path, stored, control)
+    assert figures["tested_word_bits"] == 4
+    assert figures["changed_words"] == words
+    assert figures["changed_cells"] == cells
+    assert figures["changed_mask"] == words * (1 << word)
+
+
+def test_pulse_checks_count_rises_after_pd_only(tmp_path):
+    _, figures = known_waves(tmp_path, [0] * (gen_benches.WORDS + 1), gen_benches.pulse_lines())
+    assert figures["pd_rise"] == pytest.approx(10.05e-9, rel=1e-3)
+    assert figures["pulses"] == 1
+    assert figures["wl3_peak_v"] == pytest.approx(1.1)
+    assert figures["wl0_peak_v"] == pytest.approx(1.2)
+    assert figures["wl_peak_v"] == pytest.approx(1.2)
+    assert figures["wr_peak_v"] == pytest.approx(0, abs=1e-6)
+    assert figures["srch_peak_v"] == pytest.approx(0.5)
+
+
+def test_pulse_checks_fail_without_a_pd_edge(tmp_path):
+    output, figures = known_waves(tmp_path, [0] * (gen_benches.WORDS + 1), gen_benches.pulse_lines(), pd="0")
+    assert "pulses" not in figures
+    assert "Error" in output
+
+
+def test_latch_edges_deck_runs_to_the_stop_of_its_host():
+    host = (BENCHES / "latch_edges_host.inc").read_text()
+    assert nanoseconds(deck("latch_edges"), r"^\.tran \S+ (\S+)n") == nanoseconds(host, r"stop at (\S+) ns")
+
+
+def test_latch_edges_inputs_move_only_at_the_hold_or_the_setup_time():
+    """Every change of an input after the release starts at the hold time after a rising edge of the deck's clock
+    or at the setup time before one, as the host include's first comment says."""
+    text = deck("latch_edges")
+    host = (BENCHES / "latch_edges_host.inc").read_text()
+    first, period = (float(value) for value in
+                     re.search(r"^v_clk h_clk 0 pulse\(0 \{vdd\} (\S+)n \S+ \S+ \S+ (\S+)n\)", text, re.M).groups())
+    release = nanoseconds(host, r"pd released at (\S+) ns")
+    hold = nanoseconds(host, r"the next inputs (\S+) ns after each rising edge")
+    setup = nanoseconds(host, r"those of cycles [\d and]+ (\S+) ns before it")
+    seen = {"hold": 0, "setup": 0}
+    for source in ["v_search_en", "v_write_en", "v_read_en", "v_key0", "v_wdata0"]:
+        for time in edges(pwl_points(host, source), True) + edges(pwl_points(host, source), False):
+            if time == pytest.approx(release):
+                continue
+            phase = (time - first) % period
+            if phase == pytest.approx(hold):
+                seen["hold"] += 1
+            else:
+                assert phase == pytest.approx(period - setup), f"{source} moves at {time} ns"
+                seen["setup"] += 1
+    assert seen["hold"] and seen["setup"]
