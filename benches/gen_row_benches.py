@@ -3,7 +3,11 @@
 import json
 from pathlib import Path
 
-from gen_benches import Host, wrap
+# run as a script from benches/, or imported as benches.gen_row_benches by the model bench
+if __package__:
+    from .gen_benches import Host, wrap
+else:
+    from gen_benches import Host, wrap
 
 BITS = 16
 WORD = 0x5A3C

@@ -11,8 +11,10 @@ latch_edges: the input latches against the operation pulses at both clock edges,
 .include ../spice/footer.sp
 
 * The edges are timed to a few ps against margins of several hundred, so ngspice's default reltol serves: at tt
-* it moved margin_ps by 11 ps and took a third of the CPU of 1e-4.
-.options reltol=1e-3
+* it moved margin_ps by 11 ps and took a third of the CPU of 1e-4. At ss the operating point with the cells' .ic
+* lines found no solution by gmin or source stepping and fell back to ngspice's transient op; with gmin at 1e-13
+* (default 1e-12) dynamic gmin stepping finds it at every corner.
+.options reltol=1e-3 gmin=1e-13
 
 * supplies: the macro's blocks on vdd, the host on vh
 vdd vdd 0 {vdd}

@@ -2,6 +2,7 @@
 import json
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -225,3 +226,10 @@ def test_latch_edges_inputs_move_only_at_the_hold_or_the_setup_time():
                 assert phase == pytest.approx(period - setup), f"{source} moves at {time} ns"
                 seen["setup"] += 1
     assert seen["hold"] and seen["setup"]
+
+
+def test_model_bench_imports_the_row_generator():
+    """The model bench's command imports benches.gen_row_benches from the project's root, as signoff runs it."""
+    result = subprocess.run([sys.executable, "-c", "import measure.model_bench"], cwd=ROOT, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
