@@ -7,9 +7,11 @@ temperature, and the schematic of every leaf block. Each deck is written by hand
 test: the title, the includes, the sources that matter and the measures. What is long and regular is generated
 into include files beside it, each saying in its first line that it is generated and by what:
 benches/gen_benches.py writes the whole-macro decks' host stimulus, device under test, stored pattern, operating
-point check and cell checks (cam16x16_*.inc, macro_*.inc, wake_*.inc, entry_*.inc) and the checks that their post
-script reads (benches/NAME.checks.json); benches/gen_row_benches.py writes the word-row decks' fixture and keys
-(row_fixture*.inc, row_search_*.inc, flag_glitch_keys.inc, strobe_keys.inc) and flag_glitch's checks; and
+point check and cell checks (cam16x16_*.inc, macro_*.inc, wake_*.inc, entry_*.inc, and pd_sweep_*.inc for the pd
+sweep outside CI) and the checks that their post script reads (benches/NAME.checks.json);
+benches/gen_row_benches.py writes the word-row decks' fixture and keys (row_fixture*.inc, row_search_*.inc,
+flag_glitch_keys.inc, strobe_keys.inc), flag_glitch's checks and latch_edges' host, fixture and measures
+(latch_edges_*.inc); and
 benches/gen_hold_snm.py writes hold_snm's line ties and array (hold_snm_*.inc). ``make generated`` rebuilds them
 all and fails if any differs from the committed copy, and tests/test_benches.py holds every deck under 200 lines
 and every include to its first line.
@@ -70,10 +72,29 @@ Benches
      - retention_ua (two retention cycles), errors (flags and rdata before and after the search, the search, the
        reads), wake_ns (release to the last settling of any flag of the first search), separation_mv, timepoints
    * - entry
-     - From active, pd rises 1 ns after a rising edge, the clock stops, and the run lasts 8 ms. A second, 2 ps
-       transient with pd held high gives the retention operating point.
-     - settle_error_pct (vvss at the end against that operating point), errors (cells that differ from the pattern
-       held before pd rose), settle_tau_us, entry_span_tau (the run fails under 5)
+     - From retention with the old pattern: release 1 ns after the first rising edge with a write of word 5 held,
+       the write of word 7 (every bit of its stored value inverted) on the pins from 1 ns after the next rising
+       edge, and pd raised 5 ns after the write's falling edge, in the middle of the low phase. The clock stops
+       at the end of the next high phase and the run lasts 8 ms. The operating point, with pd high and the
+       clock low, is the retention state that vvss must return to.
+     - entry_retained's errors: changed_words (words off the pattern held before pd rose, word 5 new, the
+       replica as a seventeenth word) plus pulses (rises of any word line, wr or srch through half the supply
+       after pd rose at the pin); settle_error_pct (vvss at the end against that operating point),
+       settle_tau_us, entry_span_tau (the run fails under 5), least_split_mv, the peak of every word line, wr
+       and srch after pd, timepoints
+   * - latch_edges
+     - The sequencer, header and footer, the 16 sl_drivers and write_drivers with lumped loads for the other
+       rows, one extracted word row with its wl_driver and bitline precharge, and the extracted replica row with
+       ml_strobe. From retention, release with a write held, then write, search (hit), search (miss on every
+       bit), write of every bit inverted, search (hit) and read, each cycle's inputs arriving 0.5 ns after the
+       previous rising edge (the hold time) as the complement of the current ones. Then a write of every other
+       bit inverted and a search (hit) whose inputs arrive 0.5 ns before their rising edge (the setup time), with
+       the complement of the previous inputs and the previous operation standing until then. 180 ns.
+     - margin_ps (the least, over all eight cycles, of the last latch closing to the first pulse at half supply,
+       and of the last pulse falling through half supply to the first key or data latch output of column 0
+       moving; divided by zero when a cell or flag is wrong), rise_margin_ps, fall_margin_ps, edge_errors,
+       close_after_clk_ns (latest latch closing after clk), host_hold_ns, setup_slack_ns (latch closing less the
+       setup cycles' inputs reaching the latch outputs), dq_ns (pin to latch output with the latch open)
    * - row_search
      - One extracted word row with its 16 search-line drivers, the load of 15 more rows on every search line, the
        replica row (also extracted) and ml_strobe. Exact match, single-bit miss on bit 12, exact match, then a
@@ -273,27 +294,54 @@ cells inside generate scopes. The precharge delay is shortest at the fast Libert
 latest after the rising edge at the slow one, so logic_bench runs at both. The reset test runs at the slow one,
 where the reset has least time to act.
 
-logic_bench (benches/logic_bench.sv) drives cam_ctrl from host registers 1 ns after each rising edge at 50 MHz. A
-behavioural array stores the words written while wr and a word select are high, takes the key at the rising edge
-of gclk, gives each of its 16 rows a cam_model instance for the flag (typical parameters from
-tests/cases/cam_model_tt.params), and fires the sense amplifiers at sae on bitlines that exist only while the
-precharge is off. The bench writes, searches exact and with a single-bit miss, reads, enters retention in an idle
-cycle with the clock running and stopped, and releases with a search and a write held from the release. It
-checks every cycle that no srch, wr, sae or word select leaves the sequencer while ready is low or pd is high,
-that pre_b falls at least 0.5 ns after clk falls, and that flags and rdata are right. In the run of 2026-12-24 it
-reported no failure, with the least precharge delay 0.730 ns at the fast Liberty and 1.860 ns at the slow. It
-takes about 14 s.
+logic_bench (benches/logic_bench.sv) drives cam_ctrl from host registers 1 ns after each rising edge at 50 MHz. The
+SDF carries the delays of the outputs loaded as the SDC's set_load lines give (flow/cam_ctrl.sdc), and the run
+stops with an error when an output matches no set_load line or more than one. A behavioural array stores the
+words written while wr and a word select are high, takes the key and data through latches that are transparent
+while gclk is low, as the drivers' are, gives each of its 16 rows a cam_model instance for the flag (typical
+parameters from tests/cases/cam_model_tt.params), and fires the sense amplifiers at sae on bitlines that exist
+only while the precharge is off. The bench writes, searches exact and with a single-bit miss, reads, enters
+retention in an idle cycle with the clock running and stopped, and releases with a search and a write held from
+the release. Then it raises pd at 14 moments of a write, a read and an idle cycle (0.05 to 5 ns into the high
+phase, 0.05 to 9.5 ns into the low phase), 42 cases, each with the next write (word 7, every bit inverted) on the
+pins, checks every word after a release, and rewrites any word that a cut write left undefined. It checks that no
+srch, wr, sae or word select rises while ready is low, or while pd is high unless the clock edge before pd launched
+it, that no output leaves its retention level while pd is high and ready low, that no pulse is high while stretch
+or gclk is low (an input latch open), that pre_b falls at least 0.5 ns after clk falls, and that flags and rdata
+are right. In the run of 2026-12-25 on this circuit it reported no failure. It printed:
 
-Not covered there: Icarus runs none of the kit models' timing checks, so latch setup, hold and recovery are not
-checked, and the outputs carry no load. The ready flop's reset-to-output arc keeps zero delay, because its D and
-RESET_B share one net, which Icarus merges. The bench also showed gclk falling 70 ps (fast) to 260 ps (slow)
-before srch, wr and the word selects, so the drivers' latches open a little before the pulses end. The bench takes
-the key and data at the rising edge of gclk and leaves that race to the whole-macro benches, which drive the real
-loads and found every flag and word right at every corner.
+.. list-table::
+   :header-rows: 1
+
+   * - logic_bench, 2026-12-25
+     - Fast Liberty
+     - Slow Liberty
+   * - Least delay from clk falling to pre_b falling
+     - 0.852 ns
+     - 2.167 ns
+   * - Longest pulse after pd rose (a pulse that the edge before pd launched)
+     - 0.241 ns
+     - 0.591 ns
+   * - Least time from the input latches closing to a pulse rising (stretch, gclk)
+     - 0.364, 0.368 ns
+     - 0.866, 0.885 ns
+   * - Least time from the pulses falling to an input latch opening (stretch, gclk)
+     - 0.498, 0.500 ns
+     - 1.207, 1.189 ns
+
+It takes about 17 s. Not covered there: Icarus runs none of the kit models' timing checks, so latch setup, hold and
+recovery are not checked in it; latch_edges times them on transistors. The ready flop's reset-to-output arc keeps
+zero delay, because its D and RESET_B share one net, which Icarus merges.
 
 The planted fault fault_logic (tests/faults/precharge_undelayed.patch) starts the precharge from the undelayed
-clock. In a patched copy logic_bench reported 306 failures: pre_b falling 0.14 ns (fast) or 0.38 ns (slow) after
-clk, reads that sense bitlines already being precharged, and false hits.
+clock. In a patched copy logic_bench reported 306 failures before the pd cases and the output loads were added,
+and 3,130 with them (2026-12-25): pre_b falling 0.177 ns (fast) or 0.468 ns (slow) after clk, reads that sense
+bitlines already being precharged, and false hits. The planted fault pulse_gate_on_wake
+(tests/faults/pulse_gate_on_wake.patch) gives the pulse gate the wake net in place of pd's own inverter. In a
+patched copy (2026-12-25) logic_bench reported 6 failures, all at the fast Liberty: with pd raised 0.30 ns into a
+write, wr and then word 10's select rose while ready was already low, and with pd 0.30 ns into a read word 11's
+select did. At the slow Liberty the delay cell before the pulse is longer than the wake net's, so the same cases
+passed there, and pulses after pd lasted up to 0.877 ns against 0.591 ns without the fault.
 
 flow/run_flow.py runs the stock flow of $FLOW_HOME on cam_ctrl with both Liberty corners in one session, under
 build/flow/, in about 70 s on two cores. The SDC (flow/cam_ctrl.sdc) sets a 20 ns clock, the inputs 1 ns after the
@@ -303,7 +351,11 @@ simulate. The timer would take the stretched clock's delayed path for its fallin
 of -0.59 ns at the slow corner, so the SDC disables that arc. The latch opening is then timed early, which
 understates the fast corner's hold slack. The first run found a fanout of 11 on the ready flop, which led to the
 latch-reset buffer (see the design failures). With it, the run of 2026-12-24 reported no routing or antenna
-violation and a worst slack of 0.609 ns at the slow corner and 0.256 ns at the fast one, both hold.
+violation and a worst slack of 0.609 ns at the slow corner and 0.256 ns at the fast one, both hold. With the pulse
+gate and gclk of this circuit, the ``.ci/run`` of commit 9509f4f reported no violation and a worst slack of
+0.534 ns (slow) and 0.339 ns (fast), both hold, in about 50 s. The SDC keeps the inputs 1 ns after the rising
+edge, as the benches' host drives them; the datasheet's 0.5 ns hold and setup times come from latch_edges on
+transistors, which the flow does not time.
 
 Strobe cost
 -----------
@@ -358,6 +410,341 @@ met, so no block needed a change.
      - not run
      - 0
 
+Power-down at any moment
+------------------------
+
+``make pd-sweep`` runs the bench pd_sweep of crossings/pd_sweep.toml outside CI at tt and ss, 36 runs through
+``signoff sim`` on the circuit of commit e2f4457, schematic with extracted rows (2026-12-25). From retention with the
+old pattern, pd is released at 3 ns with a write of word 5 held. The cycle under test starts at the rising edge of
+42 ns (falling edge at 52 ns): an idle cycle, a write of word 9 (10 of its 16 bits change) or a read of word 9,
+with the write of word 7 (every bit of its stored value inverted) on the pins from 43 ns. pd starts to rise at
+pd_at, 0.2, 1 and 5 ns into the high phase and 0.2, 5 and 9 ns into the low phase, and the clock runs on to the
+end at 102 ns. Two rows of the same file judge every run: pd_kept_words (changed_words: every word and the replica
+against the pattern held before pd rose, word 5 new, word 9 new after a write whose high phase ended before pd
+rose, and word 9 left out where pd rose in the high phase of its write) and pd_pulses (pulses: rises of any word
+line, wr or srch through half the supply after pd crossed half the supply at the pin), each at most 0.
+
+pd_kept_words was met at all 36 points: no word changed but word 9 in its own write. Where pd rose 0.2 ns into the
+write's high phase, before the pulse started, word 9 kept its old value; 1 and 5 ns in (at tt) and 5 ns in (at ss),
+the write had flipped all 10 bits before pd ended it. pd_pulses was met at 35 points and missed at one: ss, write,
+pd at 43 ns. The peaks after pd in the table include pulses that were high before pd rose and that pd ended: the
+word line of word 9 and wr in the high phase of a write, the word line in that of a read, and their falling tails
+0.2 ns into the low phase. The runs took 102 to 149 s each (wall time from the files each one wrote, six at once
+on 8 cores), 76 minutes in all, with 520 to 606 accepted timepoints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 10 14 10 10 14 12 22
+
+   * - Corner
+     - Cycle
+     - pd at (ns)
+     - changed_words
+     - pulses
+     - word 9 bits off its old value
+     - least_split_mv
+     - peaks after pd (V): word line 9, wr
+   * - tt
+     - idle
+     - 42.2 (high + 0.2)
+     - 0
+     - 0
+     - 0
+     - 1216
+     - 0.001, 0.000
+   * - tt
+     - idle
+     - 43 (high + 1)
+     - 0
+     - 0
+     - 0
+     - 1219
+     - 0.001, 0.000
+   * - tt
+     - idle
+     - 47 (high + 5)
+     - 0
+     - 0
+     - 0
+     - 1219
+     - 0.001, 0.000
+   * - tt
+     - idle
+     - 52.2 (low + 0.2)
+     - 0
+     - 0
+     - 0
+     - 1219
+     - 0.001, 0.000
+   * - tt
+     - idle
+     - 57 (low + 5)
+     - 0
+     - 0
+     - 0
+     - 1216
+     - 0.002, 0.000
+   * - tt
+     - idle
+     - 61 (low + 9)
+     - 0
+     - 0
+     - 0
+     - 1216
+     - 0.002, 0.000
+   * - tt
+     - write
+     - 42.2 (high + 0.2)
+     - 0
+     - 0
+     - 0 of 10 (undefined)
+     - 1216
+     - 0.001, 0.000
+   * - tt
+     - write
+     - 43 (high + 1)
+     - 0
+     - 0
+     - 10 of 10 (undefined)
+     - 1154
+     - 1.216, 1.216
+   * - tt
+     - write
+     - 47 (high + 5)
+     - 0
+     - 0
+     - 10 of 10 (undefined)
+     - 1157
+     - 1.216, 1.215
+   * - tt
+     - write
+     - 52.2 (low + 0.2)
+     - 0
+     - 0
+     - 10 of 10
+     - 1160
+     - 1.216, 1.211
+   * - tt
+     - write
+     - 57 (low + 5)
+     - 0
+     - 0
+     - 10 of 10
+     - 1216
+     - 0.002, 0.000
+   * - tt
+     - write
+     - 61 (low + 9)
+     - 0
+     - 0
+     - 10 of 10
+     - 1216
+     - 0.002, 0.000
+   * - tt
+     - read
+     - 42.2 (high + 0.2)
+     - 0
+     - 0
+     - 0
+     - 1216
+     - 0.001, 0.000
+   * - tt
+     - read
+     - 43 (high + 1)
+     - 0
+     - 0
+     - 0
+     - 1068
+     - 1.207, 0.000
+   * - tt
+     - read
+     - 47 (high + 5)
+     - 0
+     - 0
+     - 0
+     - 1162
+     - 1.213, 0.000
+   * - tt
+     - read
+     - 52.2 (low + 0.2)
+     - 0
+     - 0
+     - 0
+     - 1165
+     - 1.221, 0.000
+   * - tt
+     - read
+     - 57 (low + 5)
+     - 0
+     - 0
+     - 0
+     - 1219
+     - 0.008, 0.000
+   * - tt
+     - read
+     - 61 (low + 9)
+     - 0
+     - 0
+     - 0
+     - 1219
+     - 0.008, 0.000
+   * - ss
+     - idle
+     - 42.2 (high + 0.2)
+     - 0
+     - 0
+     - 0
+     - 1096
+     - 0.001, 0.000
+   * - ss
+     - idle
+     - 43 (high + 1)
+     - 0
+     - 0
+     - 0
+     - 1098
+     - 0.001, 0.000
+   * - ss
+     - idle
+     - 47 (high + 5)
+     - 0
+     - 0
+     - 0
+     - 1098
+     - 0.001, 0.000
+   * - ss
+     - idle
+     - 52.2 (low + 0.2)
+     - 0
+     - 0
+     - 0
+     - 1098
+     - 0.001, 0.000
+   * - ss
+     - idle
+     - 57 (low + 5)
+     - 0
+     - 0
+     - 0
+     - 1096
+     - 0.001, 0.000
+   * - ss
+     - idle
+     - 61 (low + 9)
+     - 0
+     - 0
+     - 0
+     - 1096
+     - 0.001, 0.000
+   * - ss
+     - write
+     - 42.2 (high + 0.2)
+     - 0
+     - 0
+     - 0 of 10 (undefined)
+     - 1096
+     - 0.001, 0.000
+   * - ss
+     - write
+     - 43 (high + 1)
+     - 0
+     - 1
+     - 0 of 10 (undefined)
+     - 1100
+     - 0.014, 0.978
+   * - ss
+     - write
+     - 47 (high + 5)
+     - 0
+     - 0
+     - 10 of 10 (undefined)
+     - 1040
+     - 1.107, 1.110
+   * - ss
+     - write
+     - 52.2 (low + 0.2)
+     - 0
+     - 0
+     - 10 of 10
+     - 1042
+     - 1.099, 1.093
+   * - ss
+     - write
+     - 57 (low + 5)
+     - 0
+     - 0
+     - 10 of 10
+     - 1096
+     - 0.001, 0.000
+   * - ss
+     - write
+     - 61 (low + 9)
+     - 0
+     - 0
+     - 10 of 10
+     - 1096
+     - 0.001, 0.000
+   * - ss
+     - read
+     - 42.2 (high + 0.2)
+     - 0
+     - 0
+     - 0
+     - 1096
+     - 0.001, 0.000
+   * - ss
+     - read
+     - 43 (high + 1)
+     - 0
+     - 0
+     - 0
+     - 1098
+     - 0.001, 0.000
+   * - ss
+     - read
+     - 47 (high + 5)
+     - 0
+     - 0
+     - 0
+     - 1046
+     - 1.085, 0.000
+   * - ss
+     - read
+     - 52.2 (low + 0.2)
+     - 0
+     - 0
+     - 0
+     - 1047
+     - 1.092, 0.000
+   * - ss
+     - read
+     - 57 (low + 5)
+     - 0
+     - 0
+     - 0
+     - 1098
+     - 0.006, 0.000
+   * - ss
+     - read
+     - 61 (low + 9)
+     - 0
+     - 0
+     - 0
+     - 1098
+     - 0.006, 0.000
+
+The miss at ss, write, pd at 43 ns, from a rerun of that run's deck by hand with the gate's nets saved (ngspice,
+same deck and models): clk crossed half the supply at the pin at 42.14 ns and the delayed clock at the pulse gate
+at 42.75 ns, which opened the gate. pd crossed half the supply at the pin at 43.17 ns and pd's inverter at the gate
+at 43.21 ns, while the gate's output was still rising (it peaked at 1.07 V at 43.26 ns). The pulse that the
+rising edge had launched reached wr 0.15 ns after pd at the pin: wr rose through half the supply at 43.31 ns, to
+0.98 V, and fell at 43.57 ns. Word 9's select reached 0.41 V and its word line 14 mV, and no bit of any word
+changed. So pd ended a pulse that the clock had started before pd reached the pin, as designed, but the row counts
+every rise after pd at the pin, launched or not. The row stays as it is and the miss is listed in
+signoff/pending (pd_sweep:spec:pd_pulses). It is not repaired: no gate at the clock can call back a pulse already
+in the drivers, and the word concerned is the one being written, which the datasheet gives as undefined when pd
+rises in the high phase of its write.
+
 Drawn row
 ---------
 
@@ -373,99 +760,117 @@ Run time
 --------
 
 CI must stay within 200 CPU minutes, user and system time of every child of ``.ci/run`` counted, so that a 2-core
-machine finishes it within its 120-minute limit. The ``.ci/run`` of commit e879cc8 on a fresh clone, with an empty
+machine finishes it within its 120-minute limit. The ``.ci/run`` of commit 9509f4f on a fresh clone, with an empty
 HOME and a read-only copy of the shared documents beside it, ran under GNU time on 8 cores (2026-12-25). It exited 0
-with both configurations at SIGNOFF PASS in 33 minutes 47 s of wall time, and took 14,929 s of user and 124 s of
-system time: 250.9 CPU minutes, against about 450 before this work. The budget is not met: the total is 51 minutes
-over it, and a 2-core machine would need at least 125 minutes. signoff/pending holds the miss (row ci:cpu_minutes).
-A second ``.ci/run`` the same way, of commit 28c6feb (the two command benches' deck writer shared, which writes the
-same decks), exited 0 with both configurations at SIGNOFF PASS and the same figures in 36 minutes 9 s, and took
-15,926 s of user and 131 s of system time: 267.6 CPU minutes. The same decks thus vary by about 7% in CPU time from
-run to run (the macro bench took 133.3 minutes there against 123.7); the table below is of the first run.
+with both configurations at SIGNOFF PASS in 34 minutes 18 s of wall time, and took 15,243 s of user and 134 s of
+system time: 256.3 CPU minutes. The budget is not met: the total is 56 minutes over it, and a 2-core machine would
+need at least 128 minutes. signoff/pending holds the miss (row ci:cpu_minutes). The run before it, of commit
+e2f4457, ended SIGNOFF FAIL on cam16x16, because the model bench could not import the row generator (see the
+design failures); it took 270.6 CPU minutes in 37 minutes 19 s without the model bench's runs, on the same decks
+otherwise, so the same decks varied by about 10% in CPU time between the two runs.
 
-CPU by bench, from the same run. A sampler outside the run read every process on the machine, on which
-nothing else ran, from /proc ten times a second and kept each one's last user and system time, and each process is counted under the bench whose
-run folder it worked in (the hold_snm and model runners, which work in the clone's root, by their command line).
-The sampler misses at most 0.1 s of each process, and the GNU time total above is the figure that counts.
-The points are those in the output of one run at tt (accepted timepoints, or sweep points), from the runs' own
-logs.
+CPU by bench, from the run of commit 9509f4f, beside the run of commit e879cc8 before the power-down and
+latch-edge work. A sampler outside the run read every process on the machine, on which nothing else ran, from
+/proc ten times a second and kept each one's last user and system time, and each process is counted under the
+bench whose run folder it worked in (the hold_snm and model runners, which work in the clone's root, by their
+command line). The sampler misses at most 0.1 s of each process, and the GNU time total above is the figure that
+counts. At tt the macro run accepted 9,333 timepoints (9,242 before), the wake run 2,672 and the entry run 726
+(702 and then 59 in a 2 ps run before), from the runs' own logs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 24 16 14
+   :widths: 30 10 20 20 20
 
    * - Bench (configuration)
      - Runs
-     - Points of one run at tt
-     - CPU a run
-     - CPU in all
+     - CPU a run, commit 9509f4f
+     - CPU in all, commit 9509f4f
+     - CPU in all, commit e879cc8
    * - macro (cam16x16)
      - 5
-     - 9,242 timepoints
-     - 1,377 to 1,548 s
+     - 1,486 to 1,608 s
+     - 128.8 min
      - 123.7 min
    * - wake (cam16x16)
      - 5
-     - 2,712 timepoints
-     - 422 to 490 s
+     - 406 to 465 s
+     - 36.1 min
      - 36.9 min
    * - hold_snm (cam16x16)
      - 400
-     - an operating point, then 40 sweep points
-     - 3.3 s on average
+     - 3.6 s on average
+     - 24.3 min
      - 22.2 min
    * - strobe (cam_row)
      - 100
-     - 142 timepoints, then 31 and 23 sweep points
-     - 10.5 s on average
+     - 12.1 s on average
+     - 20.2 min
      - 17.6 min
-   * - entry (cam16x16)
+   * - entry (cam16x16), pd in the low phase after a write
      - 5
-     - 702 timepoints, then 59 in the 2 ps run
-     - 156 to 192 s
+     - 99 to 132 s
+     - 9.4 min
      - 14.2 min
-   * - model (cam16x16)
-     - 5
-     - 3,171, 3,561 and 915 timepoints in its three ngspice runs
-     - 110 to 116 s
-     - 9.5 min
-   * - faults: strobe_without_replica and fault_circuit_model (flag_glitch at five corners each), fault_logic,
-       layout_missing_contact
-     - 10 ngspice runs, and the logic bench and an LVS
-     - 1,905 timepoints
-     - 43 to 51 s
-     - 8.3 min
    * - row_search (both configurations)
      - 20
-     - 891 (cam16x16) and 797 (cam_row) timepoints at 85 C
-     - 21 to 27 s
+     - 22 to 28 s
+     - 8.6 min
      - 7.7 min
+   * - model (cam16x16)
+     - 5
+     - 82 to 92 s
+     - 7.3 min
+     - 9.5 min
+   * - faults: strobe_without_replica and fault_circuit_model (flag_glitch at five corners each), fault_logic,
+       pulse_gate_on_wake (logic_bench each), layout_missing_contact
+     - 10 ngspice runs, two logic benches and an LVS
+     - 
+     - 6.3 min
+     - 8.3 min (without pulse_gate_on_wake)
+   * - latch_edges (cam16x16), new
+     - 5
+     - 59 to 66 s
+     - 5.2 min
+     - 
    * - flag_glitch (cam16x16)
      - 5
-     - 1,905 timepoints
-     - 48 to 55 s
+     - 42 to 46 s
+     - 3.7 min
      - 4.4 min
    * - read_snm (cam16x16)
      - 200
-     - 114 sweep points
      - 0.8 s on average
+     - 2.5 min
      - 2.6 min
    * - flow, logic_bench and logic_reset, layout_rules, DRC, LVS, extraction, the sign-off tool itself, the
        Python tests and the venv
      - 1 each
      -
-     -
+     - about 3 min
      - about 2 min
    * - Total (sampler)
      -
      -
-     -
-     - 249 min; 3.5 min more went to processes that were not CI's
+     - 255.4 min; 2.7 min more went to processes that were not CI's
+     - 249 min
 
+The new latch_edges bench costs 5.2 CPU minutes in all. The entry deck, which now raises pd in the low phase after
+a write and takes the retention state from its own operating point (pd high, clock low) instead of a second, 2 ps
+transient, costs 4.8 minutes less than before. The pd sweep runs outside CI (76
+minutes for its 36 runs, see Power-down at any moment).
+
+The earlier runs of commits e879cc8 and 28c6feb, before this work, the same way: the first exited 0 with both
+configurations at SIGNOFF PASS in 33 minutes 47 s of wall time and took 14,929 s of user and 124 s of system time,
+250.9 CPU minutes, against about 450 before the work on sign-off cost. The second, in which the two command
+benches' deck writer was shared and wrote the same decks, exited 0 with both configurations at SIGNOFF PASS and the
+same figures in 36 minutes 9 s and took 15,926 s of user and 131 s of system time, 267.6 CPU minutes: the same decks
+vary by about 7% in CPU time from run to run (the macro bench took 133.3 minutes there against 123.7). The
+e879cc8 column above is the first of the two.
 
 What holds the total up is the two whole-macro benches at the default integration settings. The macro and wake
-benches took 160.6 of the 250.9 minutes. At the default settings they alone leave 40 minutes for every other bench,
-which took 90. The four attempts on their integration settings below are what was tried on them.
+benches took 160.6 of the 250.9 minutes in the run of commit e879cc8, and 164.9 of the 256.3 in that of commit
+9509f4f. At the default settings they alone leave about 35 to 40 minutes for every other bench, which took about
+90. The four attempts on their integration settings below are what was tried on them.
 
 Four attempts were made on the whole-macro decks' integration settings, each recorded in the tables below:
 

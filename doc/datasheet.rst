@@ -11,7 +11,7 @@ every cell keeps its bit. It runs from 1.08 to 1.32 V over -20 to 85 C at up to 
 Every figure below names the run that made it and the view it comes from: the real-number model, the schematic
 (hand-written transistor netlists and the sequencer on kit cells, with estimated wire loads), or the extracted
 layout of the drawn word row. Unless a figure says otherwise, transistor and model figures come from the ``.ci/run`` of
-commit 2fd236f on a fresh clone (2026-12-24), which ran ``signoff run`` on both configurations. The word row, the replica
+commit 9509f4f on a fresh clone (2026-12-25), which ran ``signoff run`` on both configurations. The word row, the replica
 row included, is simulated from its extracted netlist in every bench that holds it.
 
 Ports
@@ -32,8 +32,9 @@ Ports
    * - pd
      - in
      - 1
-     - Power-down, changed within 3 ns after a rising edge, in a cycle with no operation. High enters retention at
-       once. Its release is sampled at the next falling edge.
+     - Power-down. Recommended: changed within 3 ns after a rising edge, in a cycle with no operation. It may rise
+       at any other moment too (see Retention and wake-up). High enters retention at once. Its release is sampled
+       at the next falling edge.
    * - search_en, write_en, read_en
      - in
      - 1 each
@@ -73,9 +74,12 @@ Ports
 Operation
 ---------
 
-Every input is captured in a latch that is transparent in the low phase and closes at the rising edge. Inputs must
-be set up before the rising edge and may change just after it. The testbenches drive them 1 ns after the rising
-edge, as a host register would.
+Every input is captured in a latch that opens at the delayed falling edge, about two kit delay cells after clk
+falls, and closes just after the rising edge. The operation's pulses (srch, wr and the word line) rise one delay
+cell after the clock, once every latch has closed, and fall with the clock, before any latch opens again. An input
+must be steady from the setup time before the rising edge of clk to the hold time after it (see Timing). The
+testbenches drive the inputs 1 ns after the rising edge, as a host register would, and the latch_edges bench at the
+hold and setup times themselves.
 
 **Search.** In the low phase every matchline is precharged to vvdd. At the rising edge the search-line drivers
 raise SL or SLB of each column, and every cell whose bit differs opens a path from its matchline to ground. A
@@ -137,11 +141,11 @@ extracted, at both temperature ends of every corner.
      - 1.432 ns
      - 1.360 ns
    * - Release of pd to the first correct search (schematic, extracted rows)
-     - 20.96 ns
-     - 22.24 ns
-     - 20.38 ns
-     - 21.55 ns
-     - 21.53 ns
+     - 21.42 ns
+     - 22.82 ns
+     - 20.79 ns
+     - 22.06 ns
+     - 22.01 ns
    * - vvdd droop at the search-line edge, worse of -20 / 85 C (extracted row)
      - 44.6 mV
      - 39.8 mV
@@ -153,6 +157,74 @@ The specification allows 3.0 ns of search delay and 40 ns of wake-up. The whole-
 flag 9.5 and 19.5 ns after the rising edge of each search, and every rdata bit 4.0 and 9.5 ns after the falling
 edge of each read, at every corner. It found no wrong flag or bit. At tt the flag of a single-bit miss falls about 1.35 ns
 after the clock's rising edge at the row benches' control buffers (the flag_glitch bench, see the first plot).
+
+**Setup and hold.** Every input (the enables, addr, key and wdata) must be steady from 0.5 ns before the rising
+edge of clk to 0.5 ns after it, at every corner, both times taken at half supply on the pins. The latch_edges
+bench drives the next inputs exactly 0.5 ns after each rising edge, as the complement of the current ones, and two
+operations' inputs exactly 0.5 ns before their rising edge, and checks the row's cells and flag after each. Its
+figures, from the ``.ci/run`` of commit 9509f4f (schematic with the extracted row and replica):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - 
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Setup time, every input
+     - 0.5 ns
+     - 0.5 ns
+     - 0.5 ns
+     - 0.5 ns
+     - 0.5 ns
+   * - Hold time, every input
+     - 0.5 ns
+     - 0.5 ns
+     - 0.5 ns
+     - 0.5 ns
+     - 0.5 ns
+   * - Latest input latch closing after clk
+     - 0.292 ns
+     - 0.468 ns
+     - 0.207 ns
+     - 0.371 ns
+     - 0.370 ns
+   * - Latch closing after an input at the setup time has reached the latch output
+     - 0.536 ns
+     - 0.542 ns
+     - 0.535 ns
+     - 0.546 ns
+     - 0.537 ns
+   * - Pin to latch output, latch open
+     - 0.224 ns
+     - 0.340 ns
+     - 0.160 ns
+     - 0.269 ns
+     - 0.293 ns
+   * - clk to the flag at half supply, a hit after a miss and a miss in every bit after a hit
+     - 2.228 ns
+     - 3.580 ns
+     - 1.621 ns
+     - 2.841 ns
+     - 2.894 ns
+   * - Latch edge margin (at least 300 ps): latches closed to the first pulse at half supply, and last pulse
+       at half supply to the first latch output moving
+     - 515 / 780 ps
+     - 712 / 1,078 ps
+     - 422 / 649 ps
+     - 603 / 878 ps
+     - 682 / 1,039 ps
+
+An input that changes at the hold time reaches the latch after its own pin-to-latch delay, so the hold margin at
+ss is that delay plus the 32 ps between the latest closing and 0.5 ns. The least latch edge margin is at the rising
+edge at every corner: the pulses rise one delay cell after the clock, and the delay cell is quickest at ff. That
+delay cell also puts the flags later after clk than before this gate was added. In latch_edges the row's flag, on a
+kit inverter and 20 fF, moves at most 3.58 ns after clk (ss); a single-bit miss, which that bench does not run,
+is 0.04 to 0.09 ns slower than a miss in every bit on the extracted row (the model table in the testbench
+notes). The whole-macro bench checks every flag 9.5 ns after the rising edge.
 
 .. figure:: search_waves.png
 
@@ -176,6 +248,40 @@ pd high acts at once, with nothing clocked. It gates clk off, resets the flags a
 word line and output low, opens the header and the footer switch, and holds the bitline precharge on. vvss then
 rises until the diode-connected footer carries exactly the array's leakage.
 
+**pd at any moment.** The recommended use is pd changed within 3 ns after a rising edge, in a cycle with no
+operation. pd may also rise at any other moment, with any operation in progress or on the pins: it can end a
+search, write or read pulse but never start one. If pd rises in the high phase of a write, that write is cut and
+its word is undefined (old, new or a mix of both); every other word is kept. A write whose high phase has ended is
+complete. A read that pd cuts changes no word, nor can a search, which drives no word line or bitline; the flags
+and rdata are cleared with the rest. A pulse that the rising edge has already launched when pd arrives can still
+reach the array as a short pulse before pd ends it: at ss, pd 1 ns after the rising edge of a write gave wr a
+0.25 ns pulse to 0.98 V that began 0.15 ns after pd at the pin, and changed no bit. The entry bench raises pd in
+the middle of the low phase after a write, with the next write (word 7, every bit inverted) on the pins, at every
+corner, and the pd sweep raises it at six moments of a write, a read and an idle cycle at tt and ss, outside CI:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 36 38
+
+   * - pd rises
+     - Words
+     - Pulses after pd at the pin
+   * - entry bench: 5 ns into the low phase after a write, the next write on the pins (every corner)
+     - none changed
+     - none
+   * - pd sweep: 0.2, 1 and 5 ns into the high phase and 0.2, 5 and 9 ns into the low phase of an idle cycle or a
+       read (tt, ss)
+     - none changed
+     - none
+   * - pd sweep: the same moments of a write (tt, ss)
+     - none changed but the word written: old where pd rose 0.2 ns into the high phase (and 1 ns at ss), new from
+       1 ns (tt) or 5 ns (ss) into the high phase on
+     - none, but at ss with pd 1 ns into the high phase the launched pulse above
+
+The entry figures are from the ``.ci/run`` of commit 9509f4f and the sweep's from ``make pd-sweep`` on commit
+e2f4457, whose circuit is the same (2026-12-25), both on the schematic with extracted rows; the testbench notes
+give every point.
+
 .. list-table::
    :header-rows: 1
 
@@ -184,7 +290,7 @@ rises until the diode-connected footer carries exactly the array's leakage.
      - Where
      - From
    * - Supply current in retention, clock running
-     - 1.030 uA (limit 1.5 uA)
+     - 1.027 uA (limit 1.5 uA)
      - ff, 1.32 V, 85 C
      - wake bench, schematic with extracted rows
    * - Same, at the other corners
@@ -196,11 +302,11 @@ rises until the diode-connected footer carries exactly the array's leakage.
      - fs, -20 C to sf, 85 C
      - hold_snm bench, schematic
    * - Release to the first correct search
-     - 20.4 to 22.2 ns (limit 40 ns)
+     - 20.8 to 22.8 ns (limit 40 ns)
      - ff to ss
      - wake bench
    * - Least distance of a storage-node pair from the separatrix during wake-up
-     - 528.3 mV
+     - 528.5 mV
      - sf
      - wake bench
 
@@ -240,7 +346,7 @@ Margins
        20 samples at each corner
      - 163.4 ps (own limit 55 ps); 221 ps at tt, 360 at ss, 244 at sf, 290 at fs
      - ff
-     - strobe, one search from a stored state, extracted rows (cam_row configuration), ``.ci/run`` of commit e879cc8
+     - strobe, one search from a stored state, extracted rows (cam_row configuration)
    * - Matching matchline above the sense trip point at the strobe, and single-bit-miss matchline below it
      - 465 to 529 mV, and 258 to 325 mV
      - sf is the least of both
@@ -259,28 +365,31 @@ Margins
 Power
 -----
 
-Searches at 1.2 V and 50 MHz draw 177 uW at tt (the macro bench's 32 search cycles, schematic with extracted rows),
+Searches at 1.2 V and 50 MHz draw 176 uW at tt (the macro bench's 32 search cycles, schematic with extracted rows),
 against 300 uW allowed. The retention current is given above.
 
 Sequencer
 ---------
 
-cam_ctrl (rtl/cam_ctrl.sv) is written from 60 kit standard cells and sits on the always-on vdd. Its self-checking
-bench (``python3 benches/run_logic.py bench``) runs it in Icarus with the kit cells' delays from the fast and the
-slow Liberty, written by OpenSTA, around a behavioural array whose 16 flags come from rtl/cam_model.sv with the
-typical parameters. It writes, searches and reads, enters and leaves retention with an operation held from the
-release, and checks that no pulse or word select leaves the sequencer while ready is low or pd is high, that the
-precharge starts at least 0.5 ns after the falling edge of clk, and that flags and rdata are right. It reported no
-failure, and the least precharge delay was 0.73 ns (fast Liberty) and 1.86 ns (slow). The reset test (``python3
-benches/run_logic.py reset``) holds pd high from time zero and found no unknown output. The kit's stock OpenROAD
-flow (``python3 flow/run_flow.py``) places and routes it with the slow and fast Liberty corners in one run and a 5%
-derate. It routed with no violation, and its worst slack was 0.609 ns at the slow corner and 0.256 ns at the fast
-one, both set by hold. All three ran on 2026-12-24.
+cam_ctrl (rtl/cam_ctrl.sv) is written from 61 kit standard cells and sits on the always-on vdd. Its pulses are an
+and4 of the clock, the clock one delay cell later, pd through an inverter of its own and ready, so a pulse rises
+only after every input latch has closed, and a pd edge can end a pulse but never start one. gclk, which opens the
+column drivers' latches, is an inverter on the stretched clock, so those latches open at the delayed falling edge,
+as the sequencer's own do, after every pulse has fallen.
 
-In these runs gclk leaves the sequencer 70 ps (fast Liberty) to 260 ps (slow) before srch, wr and the word selects
-fall, with no output load. The drivers' key and data latches therefore open a little before the pulses end. The
-logic bench takes the key and data at the rising edge of gclk and leaves that race to the transistor benches,
-which drive the real loads. The whole-macro benches found every flag and word right at every corner.
+Its self-checking bench (``python3 benches/run_logic.py bench``) runs it in Icarus with the kit cells' delays from
+the fast and the slow Liberty, written by OpenSTA with the SDC's output loads, around a behavioural array whose 16
+flags come from rtl/cam_model.sv with the typical parameters. It writes, searches and reads, enters and leaves
+retention with an operation held from the release, and raises pd at 14 moments of a write, a read and an idle cycle
+with the next write on the pins. It checks that no pulse or word select rises while ready is low or, unless the
+edge before pd launched it, while pd is high; that no pulse is high while an input latch is open; that the
+precharge starts at least 0.5 ns after the falling edge of clk; and that every word, flag and rdata is right. It
+reported no failure (2026-12-25). The least precharge delay was 0.852 ns (fast Liberty) and 2.167 ns (slow), the
+least time from the latches closing to a pulse 0.364 ns and 0.866 ns, and from the pulses falling to a latch
+opening 0.498 ns and 1.189 ns. The reset test (``python3 benches/run_logic.py reset``) holds pd high from time zero
+and found no unknown output. The kit's stock OpenROAD flow (``python3 flow/run_flow.py``) places and routes it with
+the slow and fast Liberty corners in one run and a 5% derate. It routed with no violation, and its worst slack was
+0.534 ns at the slow corner and 0.339 ns at the fast one.
 
 The drawn row
 -------------

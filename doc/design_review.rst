@@ -272,9 +272,9 @@ Review of the signed-off macro
 
 Once both configurations signed off, the macro and the plan for the work beyond the specification were reviewed
 again. The review numbers its findings from 27, so the numbers below are the review's own and are not those of the
-cases 27 to 29 above. Findings that later work repairs are written down as not yet repaired: 27, 28, 37, 39 and 40
-belong to the power-down and latch-edge repairs, and 29 to 33 and 38 to the drawn array. Results are from the CI
-run recorded in the testbench notes (CI run of commit e879cc8) unless the row names another run.
+cases 27 to 29 above. Findings 27, 28, 37, 39 and 40 are repaired by the power-down and latch-edge work; findings
+29 to 33 and 38 belong to the drawn array and are written down as not yet repaired. Results are from the CI run
+recorded in the testbench notes (CI run of commit e879cc8) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -289,15 +289,25 @@ run recorded in the testbench notes (CI run of commit e879cc8) unless the row na
      - pd raised in the middle of the low phase after a write, with the next write already on the pins, passes a
        pulse through the clock gate: at tt all 16 bits of a word were written that the macro never accepted.
      - Serious
-     - Not yet repaired. Planned: the pulses gated so that a pd edge can end a pulse but never start one.
-     - Not run: the entry bench does not yet raise pd in that place.
+     - The pulse gate is an and4 of the gated clock, its copy one delay cell later, pd through an inverter of its
+       own and ready_q. A pd edge in the low phase raises the gated clock, but pd's inverter closes the gate one
+       gate delay later, well before the delayed copy can open it, so a pd edge can end a pulse but never start
+       one. The entry bench now raises pd 5 ns into the low phase after a write, with the next write (word 7,
+       every bit inverted) on the pins, and counts every changed word and every pulse after pd.
+     - entry_retained, CI run of commit 9509f4f: 0 at every corner (no word changed, no word line, wr or srch above
+       half the supply after pd). logic_bench raises pd at 14 moments of a write, a read and an idle cycle with
+       both Liberty corners: no pulse starts after pd.
    * - 28
      - At the falling edge the key latches open while srch is still high, 25 ps (ff) to 62 ps (ss) before the first
        key latch output moves.
      - Moderate
-     - Not yet repaired. Planned: gclk from the delayed falling edge, its rising edge kept quick, the hold time in
-       the datasheet.
-     - Not run: there is no latch-edge bench yet.
+     - gclk is driven from the stretched clock, whose fall follows the delayed copy, so the latches open only
+       after the pulses have ended; an inv_4 keeps its rise, which closes the latches, two gates after clk. Setup
+       and hold times of 0.5 ns at every corner are in the datasheet.
+     - latch_edges (sequencer, one column's drivers, the extracted row with its replica and its word-line driver),
+       row latch_edge_margin, at least 300 ps: 514.8, 712.4, 421.7, 602.9 and 681.6 ps at tt, ss, ff, sf and fs (CI run of commit 9509f4f),
+       least at ff. logic_bench checks that no input latch is open while a pulse is high, with both Liberty
+       corners.
    * - 29
      - 16 drawn rows do not make an array: stacked unmirrored, ml_sense's rails short vvdd to vss; mirrored, 1,432
        rule errors.
@@ -332,7 +342,8 @@ run recorded in the testbench notes (CI run of commit e879cc8) unless the row na
      - CI run of commit e879cc8 under GNU time: 250.9 CPU minutes (about 450 before), 34 minutes of wall time on 8
        cores, both configurations SIGNOFF PASS. Not met: 51 minutes over the budget, about 125 minutes on 2
        cores; held open in signoff/pending (ci:cpu_minutes) after four recorded attempts. A second CI run, of
-       commit 28c6feb, took 267.6 CPU minutes with the same figures.
+       commit 28c6feb, took 267.6 CPU minutes with the same figures. The CI run of commit 9509f4f, with the
+       latch_edges bench added and the entry deck shortened, took 256.3.
    * - 35
      - The plan's named savings (a looser reltol) came to nothing, and its stage table left out hold_snm, read_snm,
        flag_glitch and row_search.
@@ -352,9 +363,13 @@ run recorded in the testbench notes (CI run of commit e879cc8) unless the row na
    * - 37
      - pd raised 0.5 ns into the high phase of a write cuts wr and the word line while the cells are flipping.
      - Serious
-     - Not yet repaired. Planned: accepted and stated, the word being written undefined and every other kept, with
-       an entry sweep outside CI.
-     - Not run.
+     - Accepted and stated in the datasheet: the word being written when pd rises in the high phase is undefined,
+       and every other word is kept. The 3 ns window stays the recommended use.
+     - make pd-sweep (outside CI, commit e2f4457, schematic with extracted rows): pd at 0.2, 1 and 5 ns into the high
+       phase and 0.2, 5 and 9 ns into the low phase of a write, a read and an idle cycle, at tt and ss. No word
+       changed at any of the 36 points but the word written in its own write. One point missed the sweep's
+       pulse row: at ss, pd 1 ns into a write, a wr pulse that the clock had launched reached 0.98 V 0.15 ns
+       after pd at the pin and wrote nothing; listed in signoff/pending, every point in the testbench notes.
    * - 38
      - At 0.6 um the ML's neighbour still adds about 3.8 fF.
      - Minor
@@ -364,13 +379,18 @@ run recorded in the testbench notes (CI run of commit e879cc8) unless the row na
      - gclk taken from the stretched clock closes the latches about 0.75 ns after clk in the slow library, a hold
        time that no document gives.
      - Minor
-     - Not yet repaired. Planned with 28.
-     - Not run.
+     - Repaired with 28: gclk's rise, which closes the latches, now comes two gates after clk, and the hold time
+       that it sets is in the datasheet.
+     - latch_edges: a latch closes 0.207 ns (ff) to 0.468 ns (ss) after clk, inside the 0.5 ns hold time; the
+       inputs move at exactly that hold time and no latch takes the next value (edge_errors 0 at every corner).
    * - 40
      - The wake net's inv_1 drives about 0.1 pF, so a pulse gate on wake still passes about 0.25 ns.
      - Minor
-     - Not yet repaired. Planned: pd gets an inverter of its own in the pulse gate.
-     - Not run.
+     - pd gets an inverter of its own (inv_1, one gate load) in the pulse gate; the footer-loaded wake net no longer
+       enters it.
+     - logic_bench with the slow Liberty: the longest pulse after a pd edge is 0.591 ns (0.241 ns fast), each a
+       pulse that was already high and that pd ended. The planted fault pulse_gate_on_wake, the gate on the wake
+       net, is caught by logic_bench (6 failures at the fast Liberty corner).
    * - 41
      - strobe_margin named no corners, so its 20 samples ran at tt alone (220 ps), and the row was never shown
        where it is smallest.

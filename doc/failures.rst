@@ -198,3 +198,65 @@ ran from 0.600 V, and the flag fell between its first two points (0.636 V of fla
 ngspice's measure reported the point as out of the interval. The fine sweep now starts two 2 mV steps above the
 coarse point; rerun on that sample's deck outside CI (extracted rows) it found the trip point at 0.5996 V and a
 margin of 392 ps.
+
+A pd edge that started a write
+------------------------------
+
+The review of the signed-off macro raised pd in the middle of the low phase after a write, with the next write
+(word 7, every bit inverted) already on the pins. At tt wr reached 1.218 V for 415 ps and word 7's word line for
+352 ps, and all 16 bits of word 7 were written, a write that the macro never accepted; at ss the worst cell kept
+only 219 mV of split. The clock inside the sequencer is clk OR pd, so pd rising in the low phase made a rising
+edge of it, and clock_active = clock AND ready_q passed a pulse until ready_q, which falls only through the wake
+net and the ready flop's reset, came down. The input latches were open in that low phase and held the next write.
+Gating the pulse on the wake net instead would not do: it drives the footer's gates and is about 0.45 ns slow in
+the slow library, so it would still pass about 0.25 ns. The pulse gate is now an and4 of clock, clock_late (the
+clock one delay cell later), pd through an inverter of its own, and ready_q. A pd edge drops that inverter's
+output within one gate, before clock_late can follow the pd-made edge, so pd can end a pulse but never start one.
+The entry bench now raises pd at that place at every corner and counts every changed word and every pulse above
+half the supply after pd (see the testbench notes for the figures).
+
+Latches that opened while the pulses were high
+----------------------------------------------
+
+The key latches in sl_driver and the data latches in write_driver are transparent while gclk is low, and gclk was
+a buffered copy of the clock. At the falling edge they opened two to four gates before srch, wr and the word line
+fell, so srch crossed half the supply only 25 ps (ff), 30 ps (tt) and 62 ps (ss) before the first key latch output
+moved, and 20 fF more on srch took 20 ps off. No flag or word was wrong at any corner, but the next key could raise
+a search line before the flag latches closed, and new data could pull a bitline under the old word line. gclk is
+now an inv_4 on stretch_n, so the drivers' latches open at the delayed falling edge, like the sequencer's own, and
+close with stretch, two gates after the clock. The pulses start one delay cell after the clock (clock_late in the pulse
+gate), so they rise only after every latch has closed. The latch_edges bench measures both edges at every corner
+(see the testbench notes).
+
+A write pulse that pd came too late to stop
+-------------------------------------------
+
+The pd sweep (outside CI) raised pd 1 ns after the rising edge of a write at ss. The delayed clock had opened the
+pulse gate 0.4 ns before pd crossed half the supply at the pin, and pd's inverter closed it 0.05 ns after that,
+while the gate's output was still rising. The pulse already in the drivers reached wr 0.15 ns after pd at the pin,
+to 0.98 V for 0.25 ns; word 9's word line reached 14 mV and no bit of any word changed. The sweep's row pd_pulses
+counts every rise after pd at the pin, so it missed at that point. Cause: a pulse launched by the clock takes the
+gate and driver delays to reach the array, and pd can only end it from the gate on. Not repaired: the word
+concerned is the one being written, which the datasheet gives as undefined when pd rises in the high phase of its
+write, and the datasheet now also states that a launched pulse can reach the array. The miss is listed in
+signoff/pending and the testbench notes give the timing.
+
+A row generator that ran only as a script
+-----------------------------------------
+
+The first ``.ci/run`` of this work (commit e2f4457) ended SIGNOFF FAIL on cam16x16: model_agreement gave no value
+at any corner. benches/gen_row_benches.py had started to import Host and wrap from gen_benches by the bare name,
+which works when the generator runs as a script from benches/, but the model bench imports it as
+benches.gen_row_benches from the project's root, and there the import found no module. The Python tests passed,
+because none imported the model bench. The generator now imports its sibling relatively when it is imported as
+part of benches, and a test imports measure.model_bench from the root as signoff's command does.
+
+An operating point found only by the transient fallback
+-------------------------------------------------------
+
+In the same run signoff noted that latch_edges' operating point at ss had converged only by ngspice's transient
+fallback, so a node could float or be unsettled. Run by hand with the deck cut to its operating point, gmin and
+source stepping both failed with the .ic lines of the word row and the replica row together, while source
+stepping succeeded with either row's lines alone; more iterations, more stepping points, a nodeset on vvss and vvdd, a 1e13 ohm shunt
+on every node and reltol at signoff's 1e-4 did not help. With gmin at 1e-13 (ngspice's default is 1e-12) dynamic gmin
+stepping converges at all five corners, and margin_ps at ss moved from 712.5 to 712.4 ps and at tt not at all.

@@ -34,9 +34,10 @@ lifted by a diode-connected footer, and it wakes to a correct search well within
 Only `signoff run` on each configuration in signoff/ signs the design off, and only its last line SIGNOFF PASS
 means signed off. While signoff/pending lists a row, the verdict is at best SIGNOFF OPEN.
 
-All figures below come from the two `signoff run`s inside one `.ci/run` on a fresh clone of commit e879cc8
+All figures below come from the two `signoff run`s inside one `.ci/run` on a fresh clone of commit 9509f4f
 (2026-12-25). signoff/cam_row.toml ended SIGNOFF PASS and signoff/cam16x16.toml SIGNOFF PASS. signoff/pending holds
-one row of the project's own: that run took 250.9 CPU minutes, over CI's budget of 200 (see below). The word row
+two rows of the project's own: that run took 256.3 CPU minutes, over CI's budget of 200 (see below), and one of
+the 36 points of the pd sweep outside CI missed its pulse row (see Using the macro). The word row
 is drawn: every bench that holds cam_row, the replica row included, simulates its extracted netlist (capacitance
 only), and the rows marked "extracted row" below come from those benches. The other blocks are
 hand-written transistor netlists and the sequencer is the kit's standard cells, with estimated wire loads, which
@@ -53,20 +54,21 @@ and from the stock OpenROAD flow.
 | hold_snm | at least 90 mV, worst of 40 samples at the retention bias | 245.0 mV | sf, 85 C | schematic |
 | hold_snm_worst256 | at least 70 mV, mean less 3 sigma of 40 samples (stretch) | 245.2 mV | sf, 85 C | schematic |
 | read_snm | at least 80 mV, worst of 40 samples at 1.08 V | 149.0 mV | ff | schematic |
-| retention_current | at most 1.5 uA, ff and 85 C | 1.030 uA | ff | schematic, extracted rows |
-| wake | at most 40 ns from release to the first correct search | 22.2 ns | ss | schematic, extracted rows |
+| retention_current | at most 1.5 uA, ff and 85 C | 1.027 uA | ff | schematic, extracted rows |
+| wake | at most 40 ns from release to the first correct search | 22.8 ns | ss | schematic, extracted rows |
 | wake_errors | no wrong flag or bit after wake-up | 0 | all five corners | schematic, extracted rows |
-| wake_separatrix | at least 0 mV from the separatrix | 528.3 mV | sf | schematic, extracted rows |
-| search_power | at most 300 uW at 1.2 V and 50 MHz | 177.0 uW | tt | schematic, extracted rows |
-| bias_startup | vvss within 10 % of its operating point after entry | 0.028 % | ss | schematic, extracted rows |
+| wake_separatrix | at least 0 mV from the separatrix | 528.5 mV | sf | schematic, extracted rows |
+| search_power | at most 300 uW at 1.2 V and 50 MHz | 176.2 uW | tt | schematic, extracted rows |
+| bias_startup | vvss within 10 % of its operating point after entry | 0.049 % | ss | schematic, extracted rows |
 | model_agreement | model delay within 15 % of the transistors | 5.6 % | sf | model against the extracted row |
 | logic_bench | no failure in the sequencer bench | 0 | fast and slow Liberty | sequencer RTL with kit-cell delays, model flags |
 | logic_reset | no unknown output after reset | 0 | slow Liberty | sequencer RTL in Icarus |
 | flow_violations | no routing or DRC violation | 0 | stock OpenROAD flow | routed sequencer |
-| flow_slack_slow | no negative slack, slow corner | 0.609 ns (hold) | slow Liberty, 5 % derate | routed sequencer |
-| flow_slack_fast | no negative slack, fast corner | 0.256 ns (hold) | fast Liberty, 5 % derate | routed sequencer |
+| flow_slack_slow | no negative slack, slow corner | 0.534 ns (hold) | slow Liberty, 5 % derate | routed sequencer |
+| flow_slack_fast | no negative slack, fast corner | 0.339 ns (hold) | fast Liberty, 5 % derate | routed sequencer |
 | wake_first_write (own) | a write held from the release as the first operation leaves every cell right | 0 errors | all five corners | macro bench, schematic, extracted rows |
-| entry_retained (own) | no cell flipped by entry into retention | 0 errors | all five corners | schematic, extracted rows |
+| entry_retained (own) | pd raised in the low phase after a write, the next write on the pins: no word changed, no word line, wr or srch pulse after pd | 0 errors | all five corners | schematic, extracted rows |
+| latch_edge_margin (own) | at least 300 ps from a latch closing to the next pulse, and from a pulse ending to the next inputs, given at the hold time, moving a latch output | 421.7 ps | ff (514.8 tt, 712.4 ss, 602.9 sf, 681.6 fs) | schematic, extracted row and replica |
 | flag_glitches (own) | no flag crossing half the supply where it must hold | 0 | all five corners | extracted row |
 | flag_errors (own) | no cycle of the glitch bench ending on the wrong side | 0 | all five corners | extracted row |
 | vvdd_droop (own) | at most 60 mV at the search-line edge | 48.1 mV | ff, 85 C | extracted row |
@@ -75,13 +77,15 @@ and from the stock OpenROAD flow.
 | wide_spacing_margin (own) | at least 0 um beside wide metal | at least 1.0 um (no wide line with a neighbour within 1 um) | drawn row | layout |
 | DRC, LVS | zero DRC errors and an LVS match of the drawn row | 0 errors, match | drawn row | layout |
 
-All four planted faults are caught in the same run. In the drawn row, a contact left out of one cell's
+All five planted faults are caught in the same run. In the drawn row, a contact left out of one cell's
 cross-coupling fails LVS. The strobe gate's replica input tied high and the search-line pull-ups drawn at 0.20 um
 for 2.00 um (fault_circuit_model) both fail flag_glitches, with 1 to 5 flag glitches a corner and 1 at every
 corner: a flag changes after the strobe and its latch delay, or rises at the strobe and falls again. The same slip,
 run through the model bench on a patched copy at tt, moves the model's miss margin at the strobe from 315 mV to
--35 mV (doc/benches.rst). In the sequencer, a precharge started from the undelayed falling edge (fault_logic) gives 306
-failures in logic_bench.
+-35 mV (doc/benches.rst). In the sequencer, a precharge started from the undelayed falling edge (fault_logic) gives
+3,130 failures in logic_bench, and a pulse gate that takes the footer-loaded wake net in place of pd's own
+inverter (pulse_gate_on_wake) gives 6, at the fast Liberty corner: with pd raised 0.30 ns into a write or a read, a
+word select, and in the write wr, rose with ready already low.
 
 The cell margins behind the two SNM rows, smallest lobe or smallest zero over every sample of the same run:
 
@@ -112,7 +116,7 @@ the same drawn row. The drawn array, the column periphery and ml_strobe are not 
 | Port | Dir | Width | Description |
 |---|---|---|---|
 | clk | in | 1 | Clock, up to 50 MHz. Gated by pd at the input (clk OR pd), so it may run or stop in retention |
-| pd | in | 1 | Power-down, changed within 3 ns after a rising edge. High enters retention at once. Its release is sampled at the next falling edge |
+| pd | in | 1 | Power-down. Recommended within 3 ns after a rising edge, and it may rise at any moment: a word being written when pd rises in the high phase is undefined, every other word is kept. High enters retention at once. Its release is sampled at the next falling edge |
 | search_en, write_en, read_en | in | 1 each | Operation for the cycle. Write wins over read, read over search |
 | addr | in | 4 | Word for write and read |
 | key | in | 16 | Search key |
@@ -122,10 +126,15 @@ the same drawn row. The drawn array, the column periphery and ml_strobe are not 
 | ready | out | 1 | Rises at the falling edge where the release of pd is sampled. Falls at once when pd rises |
 | vdd, vss | supply | | 1.08 to 1.32 V |
 
-Every input is captured in a latch that closes at the rising edge, so inputs are set up before the rising edge and
-may change just after it. ready is a handshake: an operation may be held from the release of pd, it is ignored
-while ready is low, and it is taken at the first rising edge with ready high. pd must rise in a cycle with no
-operation.
+Every input is captured in a latch that closes just after the rising edge and opens again after the delayed
+falling edge, once every pulse has ended: set up 0.5 ns before the rising edge and held 0.5 ns after it, at every
+corner (doc/datasheet.rst gives the margins behind these times). ready is a handshake: an operation may be held
+from the release of pd, it is ignored while ready is low, and it is taken at the first rising edge with ready
+high. pd may rise at any moment; a pd edge ends the pulses of the cycle but never starts one. `make pd-sweep`
+(outside CI) raises pd at six moments of an idle cycle, a write and a read at tt and ss: no word changed at any of
+the 36 points but the word being written in its own high phase. At one point, ss with pd 1 ns into a write, a wr
+pulse that the rising edge had already launched reached the array 0.15 ns after pd at the pin and wrote nothing;
+the sweep's pulse row counts it, and signoff/pending lists it (doc/benches.rst, Power-down at any moment).
 
 ## Building and checking
 
@@ -137,13 +146,15 @@ klayout module. The kit is IHP SG13G2 under `$PDK_ROOT`.
     make all      # sequencer netlist from the RTL, the regular netlist levels, the decks, the drawn row's GDS
     make check    # the test command: rebuild and compare, Python tests, signoff run on every configuration, pending list
     make plots    # the datasheet's plots, from their own runs (outside CI)
+    make pd-sweep # pd raised at six moments of an idle cycle, a write and a read, at tt and ss (outside CI)
 
 `make check` is what CI runs, through `.ci/run`. It prints signoff/pending, the list of every figure not yet met
 and every part not yet built, each with its reason.
 
 CI must take at most 200 CPU minutes, so that a 2-core machine finishes within CI's 120-minute limit. The `.ci/run`
-of commit e879cc8 took 250.9 CPU minutes (GNU time, every child counted) and 34 minutes of wall time on 8 cores; the
-macro and wake benches took 160.6 of them. A second run, of commit 28c6feb, took 267.6. doc/benches.rst gives the
+of commit 9509f4f took 256.3 CPU minutes (GNU time, every child counted) and 34 minutes of wall time on 8 cores; the
+macro and wake benches took 164.9 of them, and the latch_edges bench, new in it, 5.2. Before the power-down and
+latch-edge work the runs of commits e879cc8 and 28c6feb took 250.9 and 267.6. doc/benches.rst gives the
 cost of every bench and the four integration settings that were tried on the whole-macro decks and not kept.
 
 | Folder | Contents |
@@ -157,5 +168,5 @@ cost of every bench and the four integration settings that were tried on the who
 | measure/ | Python measurement code that the benches' post scripts run, and the model bench (model_bench.py) |
 | tests/ | tests of the measurement, model and layout rule code, and the planted faults (tests/faults/) |
 | signoff/ | the sign-off configurations (cam16x16 for the macro, cam_row for the drawn row), the locked limits and the pending list |
-| crossings/ | the configuration of the crossing runs outside CI (`make crossings`) |
+| crossings/ | the configurations of the runs outside CI: the crossing runs (`make crossings`) and the pd sweep (`make pd-sweep`) |
 | doc/ | the datasheet, design review, design failures and the testbenches with their run times, and the plots |
