@@ -78,10 +78,9 @@ crossings: layout
 	exit $$status
 
 # pd raised across an idle cycle, a write and a read at tt and ss, outside CI: 36 whole-macro runs of about
-# 100 ns each. PD_SWEEP_TIMES are the rows' pd_at in crossings/pd_sweep.toml, in ns: 0.2, 1 and 5 ns into the
-# high phase of the cycle under test, 0.2, 5 and 9 ns into its low phase. PD_SWEEP_JOBS runs that are each
-# one ngspice thread, in one --out folder per corner.
-PD_SWEEP_TIMES := 42.2 43 47 52.2 57 61
+# 100 ns each. The moments are the rows' pd_at in crossings/pd_sweep.toml: 0.2, 1 and 5 ns into the high phase of
+# the cycle under test, 0.2, 5 and 9 ns into its low phase. PD_SWEEP_JOBS runs that are each one ngspice thread,
+# in one --out folder per corner.
 PD_SWEEP_CORNERS := tt ss
 PD_SWEEP_JOBS ?= 1
 

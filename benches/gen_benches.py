@@ -375,6 +375,13 @@ def pulse_save():
     return wrap(".save " + " ".join(f"v(xdut.wl{word})" for word in range(WORDS)) + " v(xdut.wr) v(xdut.srch)")
 
 
+def held_before_pd(old, new):
+    """The pattern that pd must keep: the old one, with word WRITTEN_WORD written after the release."""
+    held = list(old)
+    held[WRITTEN_WORD] = new[WRITTEN_WORD]
+    return held
+
+
 def entry():
     """From retention: release, a write, then pd in the next low phase with a write on the pins, until vvss settles."""
     old, new, _ = patterns()
@@ -393,10 +400,8 @@ def entry():
                                      f"word {WRITTEN_WORD}, with the write of word {NEXT_WORD} on the pins; the clock "
                                      f"stops at {clock_stop:.1f} ns"] + clock(stop_after=write_cycle + 1)
                   + host.sources())
-    held = list(old)
-    held[WRITTEN_WORD] = new[WRITTEN_WORD]
     write_include("entry_retained.inc", ["* every row against the pattern held before pd rose, at the end of the run"]
-                  + words_against(held + [REPLICA]))
+                  + words_against(held_before_pd(old, new) + [REPLICA]))
     write_include("entry_save.inc", ["* word lines, wr and srch, beside the pattern's vectors", pulse_save()])
     write_include("entry_pulses.inc", pulse_lines())
 
@@ -417,11 +422,9 @@ def pd_sweep():
                                         f"the cycle under test from {edge(test_cycle):.1f} ns with its falling edge at "
                                         f"{fall:.1f} ns, the write of word {NEXT_WORD} on the pins from "
                                         f"{edge(test_cycle) + HOST_DELAY:.1f} ns"] + host.sources(leave_out=("pd",)))
-    held = list(old)
-    held[WRITTEN_WORD] = new[WRITTEN_WORD]
     write_include("pd_sweep_words.inc", [f"* every row against the pattern held before pd rose, word {SWEEP_WORD} as "
                                          "the cycle under test leaves it"]
-                  + words_against(held + [REPLICA], special=(SWEEP_WORD, new[SWEEP_WORD])))
+                  + words_against(held_before_pd(old, new) + [REPLICA], special=(SWEEP_WORD, new[SWEEP_WORD])))
 
 
 if __name__ == "__main__":

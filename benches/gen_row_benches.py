@@ -5,9 +5,9 @@ from pathlib import Path
 
 # run as a script from benches/, or imported as benches.gen_row_benches by the model bench
 if __package__:
-    from .gen_benches import Host, wrap
+    from .gen_benches import Host, inverted, wrap
 else:
-    from gen_benches import Host, wrap
+    from gen_benches import Host, inverted, wrap
 
 BITS = 16
 WORD = 0x5A3C
@@ -265,7 +265,6 @@ EDGES_PLAN = [(1, "write"), (2, "search"), (3, "search"), (4, "write"), (5, "sea
 EDGES_SETUP_CYCLES = (7, 8)
 EDGES_CHECK = 17.5  # ns after a rising edge: cells and flag of that cycle
 EDGES_STOP = 18.0   # ns after the last rising edge
-MASK = 0xFFFF
 
 
 def edges_edge(cycle):
@@ -274,12 +273,12 @@ def edges_edge(cycle):
 
 def edges_inputs(cycle):
     """Key and data of the operation taken at a hold cycle: complements from one cycle to the next."""
-    data = WORD if cycle % 2 else ~WORD & MASK
-    return {"key": ~data & MASK, "data": data}
+    data = WORD if cycle % 2 else inverted(WORD)
+    return inverted(data), data
 
 
 def edges_first_word():
-    return ~edges_inputs(1)["data"] & MASK
+    return inverted(edges_inputs(1)[1])
 
 
 def edges_schedule(release):
@@ -295,19 +294,18 @@ def edges_schedule(release):
             if kind == "write":
                 key = data = stored ^ 0xAAAA
             else:
-                key, data = stored, ~stored & MASK
+                key, data = stored, inverted(stored)
             last_kind, last_key, last_data = previous
-            changes.append((edges_edge(cycle - 1) + EDGES_HOLD, last_kind, ~last_key & MASK, ~last_data & MASK))
+            changes.append((edges_edge(cycle - 1) + EDGES_HOLD, last_kind, inverted(last_key), inverted(last_data)))
             changes.append((edges_edge(cycle) - EDGES_SETUP, kind, key, data))
         else:
-            values = edges_inputs(cycle)
-            key, data = values["key"], values["data"]
+            key, data = edges_inputs(cycle)
             changes.append((release if cycle == 1 else edges_edge(cycle - 1) + EDGES_HOLD, kind, key, data))
         taken[cycle] = previous = (kind, key, data)
         if kind == "write":
             stored = data
     _, key, data = previous
-    changes.append((edges_edge(EDGES_PLAN[-1][0]) + EDGES_HOLD, "none", ~key & MASK, ~data & MASK))
+    changes.append((edges_edge(EDGES_PLAN[-1][0]) + EDGES_HOLD, "none", inverted(key), inverted(data)))
     return changes, taken
 
 

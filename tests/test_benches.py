@@ -108,8 +108,7 @@ def test_pd_sweep_moments_fall_in_both_phases():
     start = nanoseconds(host, r"cycle under test from (\S+) ns")
     fall = nanoseconds(host, r"falling edge at (\S+) ns")
     config = tomllib.loads((ROOT / "crossings" / "pd_sweep.toml").read_text())
-    makefile = (ROOT / "Makefile").read_text()
-    listed = [float(time) for time in re.search(r"^PD_SWEEP_TIMES := (.*)$", makefile, re.MULTILINE).group(1).split()]
+    listed = config["spec"][0]["at"]["pd_at"]
     for row in config["spec"]:
         assert row["at"]["pd_at"] == listed
         assert row["at"]["operation"] == [0, 1, 2]
