@@ -308,12 +308,13 @@ pins, checks every word after a release, and rewrites any word that a cut write 
 srch, wr, sae or word select rises while ready is low, or while pd is high unless the clock edge before pd launched
 it, that no output leaves its retention level while pd is high and ready low, that no pulse is high while stretch
 or gclk is low (an input latch open), that pre_b falls at least 0.5 ns after clk falls, and that flags and rdata
-are right. In the run of 2026-12-25 on this circuit it reported no failure. It printed:
+are right. In the ``.ci/run`` of commit 9509f4f (sequencer netlist with the kit cells' Liberty delays, no
+transistors) it reported no failure. It printed:
 
 .. list-table::
    :header-rows: 1
 
-   * - logic_bench, 2026-12-25
+   * - logic_bench, ``.ci/run`` of commit 9509f4f
      - Fast Liberty
      - Slow Liberty
    * - Least delay from clk falling to pre_b falling
@@ -335,10 +336,10 @@ zero delay, because its D and RESET_B share one net, which Icarus merges.
 
 The planted fault fault_logic (tests/faults/precharge_undelayed.patch) starts the precharge from the undelayed
 clock. In a patched copy logic_bench reported 306 failures before the pd cases and the output loads were added,
-and 3,130 with them (2026-12-25): pre_b falling 0.177 ns (fast) or 0.468 ns (slow) after clk, reads that sense
+and 3,130 with them (fault check of the ``.ci/run`` of commit 9509f4f): pre_b falling 0.177 ns (fast) or 0.468 ns (slow) after clk, reads that sense
 bitlines already being precharged, and false hits. The planted fault pulse_gate_on_wake
 (tests/faults/pulse_gate_on_wake.patch) gives the pulse gate the wake net in place of pd's own inverter. In a
-patched copy (2026-12-25) logic_bench reported 6 failures, all at the fast Liberty: with pd raised 0.30 ns into a
+patched copy (fault check of the same run) logic_bench reported 6 failures, all at the fast Liberty: with pd raised 0.30 ns into a
 write, wr and then word 10's select rose while ready was already low, and with pd 0.30 ns into a read word 11's
 select did. At the slow Liberty the delay cell before the pulse is longer than the wake net's, so the same cases
 passed there, and pulses after pd lasted up to 0.877 ns against 0.591 ns without the fault.
@@ -767,15 +768,22 @@ system time: 256.3 CPU minutes. The budget is not met: the total is 56 minutes o
 need at least 128 minutes. signoff/pending holds the miss (row ci:cpu_minutes). The run before it, of commit
 e2f4457, ended SIGNOFF FAIL on cam16x16, because the model bench could not import the row generator (see the
 design failures); it took 270.6 CPU minutes in 37 minutes 19 s without the model bench's runs, on the same decks
-otherwise, so the same decks varied by about 10% in CPU time between the two runs.
+otherwise, so the same decks varied by about 10% in CPU time between the two runs. A third ``.ci/run`` the same
+way, of commit 7eb9416, in which the bench generators share two helpers and write the same decks, exited 0 with
+both configurations at SIGNOFF PASS and every figure the same in 35 minutes 7 s, and took 15,562 s of user and
+132 s of system time: 261.6 CPU minutes (macro 130.3, wake 37.1, latch_edges 6.1 by the sampler). The table below
+is of the run of commit 9509f4f.
 
 CPU by bench, from the run of commit 9509f4f, beside the run of commit e879cc8 before the power-down and
 latch-edge work. A sampler outside the run read every process on the machine, on which nothing else ran, from
 /proc ten times a second and kept each one's last user and system time, and each process is counted under the
 bench whose run folder it worked in (the hold_snm and model runners, which work in the clone's root, by their
 command line). The sampler misses at most 0.1 s of each process, and the GNU time total above is the figure that
-counts. At tt the macro run accepted 9,333 timepoints (9,242 before), the wake run 2,672 and the entry run 726
-(702 and then 59 in a 2 ps run before), from the runs' own logs.
+counts. The whole-macro runs, in 20 ns cycles, with the timepoints that each run at tt accepted (from the runs' own
+logs): macro 65 cycles (1,304 ns), 9,333 timepoints (9,242 before); wake 21 cycles (424 ns), 2,672; entry 2.6
+cycles (the clock stops at 52 ns) and then retention to 8 ms, 726 (702, and then 59 in a 2 ps run, before). The
+latch_edges run holds one row, not the macro: 9 cycles (180 ns). The pd sweep outside CI runs 5 cycles (102 ns)
+with 520 to 606 timepoints.
 
 .. list-table::
    :header-rows: 1

@@ -384,7 +384,7 @@ retention with an operation held from the release, and raises pd at 14 moments o
 with the next write on the pins. It checks that no pulse or word select rises while ready is low or, unless the
 edge before pd launched it, while pd is high; that no pulse is high while an input latch is open; that the
 precharge starts at least 0.5 ns after the falling edge of clk; and that every word, flag and rdata is right. It
-reported no failure (2026-12-25). The least precharge delay was 0.852 ns (fast Liberty) and 2.167 ns (slow), the
+reported no failure in the ``.ci/run`` of commit 9509f4f. The least precharge delay was 0.852 ns (fast Liberty) and 2.167 ns (slow), the
 least time from the latches closing to a pulse 0.364 ns and 0.866 ns, and from the pulses falling to a latch
 opening 0.498 ns and 1.189 ns. The reset test (``python3 benches/run_logic.py reset``) holds pd high from time zero
 and found no unknown output. The kit's stock OpenROAD flow (``python3 flow/run_flow.py``) places and routes it with

@@ -295,8 +295,8 @@ recorded in the testbench notes (CI run of commit e879cc8) unless the row names 
        one. The entry bench now raises pd 5 ns into the low phase after a write, with the next write (word 7,
        every bit inverted) on the pins, and counts every changed word and every pulse after pd.
      - entry_retained, CI run of commit 9509f4f: 0 at every corner (no word changed, no word line, wr or srch above
-       half the supply after pd). logic_bench raises pd at 14 moments of a write, a read and an idle cycle with
-       both Liberty corners: no pulse starts after pd.
+       half the supply after pd), schematic with extracted rows. logic_bench in the same run raises pd at 14
+       moments of a write, a read and an idle cycle with both Liberty corners: no pulse starts after pd.
    * - 28
      - At the falling edge the key latches open while srch is still high, 25 ps (ff) to 62 ps (ss) before the first
        key latch output moves.
@@ -381,16 +381,17 @@ recorded in the testbench notes (CI run of commit e879cc8) unless the row names 
      - Minor
      - Repaired with 28: gclk's rise, which closes the latches, now comes two gates after clk, and the hold time
        that it sets is in the datasheet.
-     - latch_edges: a latch closes 0.207 ns (ff) to 0.468 ns (ss) after clk, inside the 0.5 ns hold time; the
-       inputs move at exactly that hold time and no latch takes the next value (edge_errors 0 at every corner).
+     - latch_edges, CI run of commit 9509f4f (schematic with the extracted row and replica): a latch closes
+       0.207 ns (ff) to 0.468 ns (ss) after clk, inside the 0.5 ns hold time; the inputs move at exactly that hold
+       time and no latch takes the next value (edge_errors 0 at every corner).
    * - 40
      - The wake net's inv_1 drives about 0.1 pF, so a pulse gate on wake still passes about 0.25 ns.
      - Minor
      - pd gets an inverter of its own (inv_1, one gate load) in the pulse gate; the footer-loaded wake net no longer
        enters it.
-     - logic_bench with the slow Liberty: the longest pulse after a pd edge is 0.591 ns (0.241 ns fast), each a
-       pulse that was already high and that pd ended. The planted fault pulse_gate_on_wake, the gate on the wake
-       net, is caught by logic_bench (6 failures at the fast Liberty corner).
+     - logic_bench with the slow Liberty, CI run of commit 9509f4f: the longest pulse after a pd edge is 0.591 ns
+       (0.241 ns fast), each a pulse that was already high and that pd ended. The planted fault pulse_gate_on_wake,
+       the gate on the wake net, is caught by logic_bench in the same run (6 failures at the fast Liberty corner).
    * - 41
      - strobe_margin named no corners, so its 20 samples ran at tt alone (220 ps), and the row was never shown
        where it is smallest.

@@ -231,7 +231,8 @@ gate), so they rise only after every latch has closed. The latch_edges bench mea
 A write pulse that pd came too late to stop
 -------------------------------------------
 
-The pd sweep (outside CI) raised pd 1 ns after the rising edge of a write at ss. The delayed clock had opened the
+The pd sweep (outside CI, commit e2f4457, schematic with extracted rows) raised pd 1 ns after the rising edge of
+a write at ss; the timing below is from that run's deck rerun by hand with the gate's nets saved. The delayed clock had opened the
 pulse gate 0.4 ns before pd crossed half the supply at the pin, and pd's inverter closed it 0.05 ns after that,
 while the gate's output was still rising. The pulse already in the drivers reached wr 0.15 ns after pd at the pin,
 to 0.98 V for 0.25 ns; word 9's word line reached 14 mV and no bit of any word changed. The sweep's row pd_pulses
@@ -259,4 +260,5 @@ fallback, so a node could float or be unsettled. Run by hand with the deck cut t
 source stepping both failed with the .ic lines of the word row and the replica row together, while source
 stepping succeeded with either row's lines alone; more iterations, more stepping points, a nodeset on vvss and vvdd, a 1e13 ohm shunt
 on every node and reltol at signoff's 1e-4 did not help. With gmin at 1e-13 (ngspice's default is 1e-12) dynamic gmin
-stepping converges at all five corners, and margin_ps at ss moved from 712.5 to 712.4 ps and at tt not at all.
+stepping converges at all five corners, and margin_ps (schematic with the extracted row and replica) moved from
+712.5 ps in the CI run of commit e2f4457 to 712.4 ps in that of commit 9509f4f at ss, and not at all at tt.

@@ -131,7 +131,7 @@ falling edge, once every pulse has ended: set up 0.5 ns before the rising edge a
 corner (doc/datasheet.rst gives the margins behind these times). ready is a handshake: an operation may be held
 from the release of pd, it is ignored while ready is low, and it is taken at the first rising edge with ready
 high. pd may rise at any moment; a pd edge ends the pulses of the cycle but never starts one. `make pd-sweep`
-(outside CI) raises pd at six moments of an idle cycle, a write and a read at tt and ss: no word changed at any of
+(outside CI, run on commit e2f4457, schematic with extracted rows) raises pd at six moments of an idle cycle, a write and a read at tt and ss: no word changed at any of
 the 36 points but the word being written in its own high phase. At one point, ss with pd 1 ns into a write, a wr
 pulse that the rising edge had already launched reached the array 0.15 ns after pd at the pin and wrote nothing;
 the sweep's pulse row counts it, and signoff/pending lists it (doc/benches.rst, Power-down at any moment).
@@ -154,7 +154,8 @@ and every part not yet built, each with its reason.
 CI must take at most 200 CPU minutes, so that a 2-core machine finishes within CI's 120-minute limit. The `.ci/run`
 of commit 9509f4f took 256.3 CPU minutes (GNU time, every child counted) and 34 minutes of wall time on 8 cores; the
 macro and wake benches took 164.9 of them, and the latch_edges bench, new in it, 5.2. Before the power-down and
-latch-edge work the runs of commits e879cc8 and 28c6feb took 250.9 and 267.6. doc/benches.rst gives the
+latch-edge work the runs of commits e879cc8 and 28c6feb took 250.9 and 267.6, and a later run of the same decks,
+of commit 7eb9416, took 261.6 with the same figures. doc/benches.rst gives the
 cost of every bench and the four integration settings that were tried on the whole-macro decks and not kept.
 
 | Folder | Contents |
