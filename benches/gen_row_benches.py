@@ -5,9 +5,9 @@ from pathlib import Path
 
 # run as a script from benches/, or imported as benches.gen_row_benches by the model bench
 if __package__:
-    from .gen_benches import Host, inverted, wrap
+    from .gen_benches import INPUTS, Host, inverted, wrap
 else:
-    from gen_benches import Host, inverted, wrap
+    from gen_benches import INPUTS, Host, inverted, wrap
 
 BITS = 16
 WORD = 0x5A3C
@@ -120,14 +120,17 @@ def key_sources(keys):
     return lines
 
 
-def drivers():
-    lines = ["* search-line drivers"]
-    lines += [f"xsl{bit} key{bit} gclk srch iso sl{bit} slb{bit} vvdd vss sl_driver" for bit in range(BITS)]
-    lines += ["", "* search-line load of the other 15 rows",
-              "* One lumped search gate of 15 cells on each line, its drain on vss so the channel is always there,",
-              "* and the column wire of 15 rows and 10 um to the driver."]
+def drivers(masked=False, others=15):
+    """Search-line drivers, their mask inputs on the mask nets or tied low for plain searches, and the search
+    gates of the other rows lumped."""
+    lines = ["* search-line drivers" + ("" if masked else ", every search plain: mask tied low")]
+    lines += [f"xsl{bit} key{bit} {f'mask{bit}' if masked else 'vss'} gclk srch iso sl{bit} slb{bit} vvdd vss sl_driver"
+              for bit in range(BITS)]
+    lines += ["", f"* search-line load of the other {others} rows",
+              f"* One lumped search gate of {others} cells on each line, its drain on vss so the channel is always "
+              "there,", "* and the column wire of 15 rows and 10 um to the driver."]
     for line in names("sl") + names("slb"):
-        lines.append(f"xmload_{line} vss {line} vss vss sg13_lv_nmos w=4.5u l=0.13u")
+        lines.append(f"xmload_{line} vss {line} vss vss sg13_lv_nmos w={0.3 * others:.1f}u l=0.13u")
         lines.append(f"xcload_{line} {line} vss cparasitic c=10f")
     return lines
 
@@ -140,13 +143,13 @@ def bitlines():
 FLAG_LOAD = ["xlmatch lmatch match vdd vss sg13g2_inv_1", "xcmatch match vss cparasitic c=20f"]
 
 
-def replica():
+def replica(others=15):
     return ["* replica row and strobe",
             f"xreplica {REPLICA_COLUMNS}\n+ vss pre_b vss iso rmatch rml vdd vvdd vvss vss cam_row",
             "xstrobe srch iso rsl rml strobe vvdd vss ml_strobe", "",
-            "* strobe load of the other 15 rows: their strobe inverters and latch enables, and the wire",
-            "xmstrobe_n vss strobe vss vss sg13_lv_nmos w=6.75u l=0.13u",
-            "xmstrobe_p vdd strobe vdd vdd sg13_lv_pmos w=9.0u l=0.13u",
+            f"* strobe load of the other {others} rows: their strobe inverters and latch enables, and the wire",
+            f"xmstrobe_n vss strobe vss vss sg13_lv_nmos w={0.45 * others:g}u l=0.13u",
+            f"xmstrobe_p vdd strobe vdd vdd sg13_lv_pmos w={0.6 * others:g}u l=0.13u",
             "xcstrobe strobe vss cparasitic c=10f"]
 
 
@@ -158,8 +161,12 @@ def stored_words():
 
 
 def latch_nodesets(first_key):
-    """Key latches closed at the start: their inner node as the first key leaves it."""
-    return [f".nodeset v(xsl{bit}.keyb)={level(not (first_key >> bit) & 1)}" for bit in range(BITS)]
+    """Enable latches closed at the start, as the first key leaves them with the mask low."""
+    lines = []
+    for bit in range(BITS):
+        high = (first_key >> bit) & 1
+        lines.append(f".nodeset v(xsl{bit}.sl_en)={level(high)} v(xsl{bit}.slb_en)={level(not high)}")
+    return lines
 
 
 def fixture(keys, searches, stop, iso_pulses=()):
@@ -251,20 +258,28 @@ def strobe():
              for bit in range(BITS)])
 
 
-# latch_edges: the sequencer drives one column of each driver kind per bit and one row with its replica. In the
-# hold cycles every input for the next cycle changes HOLD after the rising edge, and the next key and data are the
-# complement of the current ones, so they wait at the latches through the whole high phase. In the setup cycles
-# the complement of the previous cycle's inputs stands from HOLD after the previous edge, with its operation
-# repeated, and the cycle's own inputs arrive SETUP before its rising edge: a late capture writes or searches the
-# wrong word, which the function checks see.
+# latch_edges: the sequencer drives one column of each driver kind per bit, word 0's row, two rows that are never
+# written, and the replica. In the hold cycles every input for the next cycle changes HOLD after the rising edge,
+# and the next key and data are the complement of the current ones, so they wait at the closed latches through
+# the whole high phase. In the setup cycles the complement of the previous cycle's inputs, mask included, stands
+# from HOLD after the previous edge with its operation repeated, and the cycle's own inputs arrive SETUP before
+# its rising edge: a late capture writes or searches the wrong word, which the function checks see.
 EDGES_FIRST = 2.0
 EDGES_HOLD = 0.5   # ns after the rising edge of clk at the pins, the hold time of the datasheet
 EDGES_SETUP = 0.5  # ns before the rising edge of clk at the pins, the setup time of the datasheet
-EDGES_PLAN = [(1, "write"), (2, "search"), (3, "search"), (4, "write"), (5, "search"), (6, "read"),
-              (7, "write"), (8, "search")]
-EDGES_SETUP_CYCLES = (7, 8)
-EDGES_CHECK = 17.5  # ns after a rising edge: cells and flag of that cycle
+ALL_MASKED = 0xFFFF
+GROUP = 0x00FF     # a group filter: the high byte compared, the low byte left out
+EDGES_PLAN = [(1, "search", GROUP), (2, "write", 0), (3, "search", 0), (4, "search", 0), (5, "write", 0),
+              (6, "search", 0), (7, "search", ALL_MASKED), (8, "search", ALL_MASKED ^ 1), (9, "read", 0),
+              (10, "write", 0), (11, "search", ALL_MASKED ^ GROUP)]
+EDGES_SETUP_CYCLES = (10, 11)
+EDGES_CHECK = 17.5  # ns after a rising edge: cells and flags of that cycle
 EDGES_STOP = 18.0   # ns after the last rising edge
+
+# Rows 1 and 2 hold their words throughout. Row 1 shares the high byte of cycle 1's key, so only the group
+# filter finds it there, and differs from word 0's row in bit 0, the one bit that cycle 8 compares.
+EDGES_ROWS = {"match1": (inverted(WORD) & 0xFF00) | ((WORD ^ 1) & 0x00FF), "match2": WORD ^ 0x0100}
+MASKS = names("mask")
 
 
 def edges_edge(cycle):
@@ -278,50 +293,74 @@ def edges_inputs(cycle):
 
 
 def edges_first_word():
-    return inverted(edges_inputs(1)[1])
+    first_write = next(cycle for cycle, kind, _ in EDGES_PLAN if kind == "write")
+    return inverted(edges_inputs(first_write)[1])
 
 
 def edges_schedule(release):
-    """Changes at the pins as (time, operation, key, data), and the operations taken as {cycle: (kind, key, data)}.
+    """Changes at the pins as (time, operation, key, data, mask), the operations taken as {cycle: (kind, key, data,
+    mask)}, and the inputs that stand from each cycle's hold time as {cycle: (key, data, mask)}.
 
     A setup write takes the stored word with every other bit inverted, key equal to data, so that the next
     cycle's complement key differs from the word; a setup search takes the stored word as its key (a hit)."""
-    changes, taken = [], {}
+    changes, taken, after = [], {}, {}
     stored = edges_first_word()
     previous = None
-    for cycle, kind in EDGES_PLAN:
+    for cycle, kind, mask in EDGES_PLAN:
         if cycle in EDGES_SETUP_CYCLES:
             if kind == "write":
                 key = data = stored ^ 0xAAAA
             else:
                 key, data = stored, inverted(stored)
-            last_kind, last_key, last_data = previous
-            changes.append((edges_edge(cycle - 1) + EDGES_HOLD, last_kind, inverted(last_key), inverted(last_data)))
-            changes.append((edges_edge(cycle) - EDGES_SETUP, kind, key, data))
+            last_kind, last_key, last_data, last_mask = previous
+            after[cycle - 1] = (inverted(last_key), inverted(last_data), inverted(last_mask))
+            changes.append((edges_edge(cycle - 1) + EDGES_HOLD, last_kind, *after[cycle - 1]))
+            changes.append((edges_edge(cycle) - EDGES_SETUP, kind, key, data, mask))
         else:
             key, data = edges_inputs(cycle)
-            changes.append((release if cycle == 1 else edges_edge(cycle - 1) + EDGES_HOLD, kind, key, data))
-        taken[cycle] = previous = (kind, key, data)
+            if previous:
+                after[cycle - 1] = (key, data, mask)
+            changes.append((release if cycle == 1 else edges_edge(cycle - 1) + EDGES_HOLD, kind, key, data, mask))
+        taken[cycle] = previous = (kind, key, data, mask)
         if kind == "write":
             stored = data
-    _, key, data = previous
-    changes.append((edges_edge(EDGES_PLAN[-1][0]) + EDGES_HOLD, "none", inverted(key), inverted(data)))
-    return changes, taken
+    last_cycle = EDGES_PLAN[-1][0]
+    _, key, data, mask = previous
+    after[last_cycle] = (inverted(key), inverted(data), inverted(mask))
+    changes.append((edges_edge(last_cycle) + EDGES_HOLD, "none", *after[last_cycle]))
+    return changes, taken, after
+
+
+def enables(key, mask):
+    """Column 0's latched enables for a key and mask at its pins."""
+    high, unmasked = key & 1, not mask & 1
+    return {"sl_en": int(high and unmasked), "slb_en": int(unmasked and not high)}
+
+
+def moving_enables(before, after):
+    """Column 0's enables that move between two (key, mask) pairs."""
+    old, new = enables(*before), enables(*after)
+    return [name for name in old if old[name] != new[name]]
+
+
+def hit(key, mask, word):
+    return ((key ^ word) & ~mask & 0xFFFF) == 0
 
 
 def edges_host():
-    host = Host()
+    host = Host(INPUTS + MASKS)
     host.set(0.0, pd=1)
     release = edges_edge(0) + 1.0
     host.set(release, pd=0)
-    changes, taken = edges_schedule(release)
-    for time, kind, key, data in changes:
+    changes, taken, after = edges_schedule(release)
+    for time, kind, key, data, mask in changes:
         levels = {"search_en": int(kind == "search"), "write_en": int(kind == "write"), "read_en": int(kind == "read")}
         levels |= {f"addr{bit}": 0 for bit in range(4)}
         levels |= {f"key{bit}": (key >> bit) & 1 for bit in range(BITS)}
         levels |= {f"wdata{bit}": (data >> bit) & 1 for bit in range(BITS)}
+        levels |= {f"mask{bit}": (mask >> bit) & 1 for bit in range(BITS)}
         host.set(time, **levels)
-    return host, release, taken
+    return host, release, taken, after
 
 
 def edges_fixture():
@@ -331,37 +370,47 @@ def edges_fixture():
              "xhead sleep vdd vvdd vss header", "xfoot wake vvss vss footer",
              "xlready lready ready vh vss sg13g2_inv_1", "xcready ready vss cparasitic c=10f", "",
              "* control wires across the macro, and the loads left out",
-             "* The other 14 rows' matchline precharge gates, the 16 sense amplifiers and the other 15 word-line",
+             "* The other 12 rows' matchline precharge gates, the 16 sense amplifiers and the other 13 word-line",
              "* drivers are lumped. The clamps on iso are not timed here."]
     for net in ("gclk", "srch", "pre_b", "iso", "wr", "sae"):
         lines.append(f"xw_{net} {net} vss cparasitic c=12f")
-    lines += ["xmload_pre_b vvdd pre_b vvdd vvdd sg13_lv_pmos w=8.4u l=0.13u",
+    lines += ["xmload_pre_b vvdd pre_b vvdd vvdd sg13_lv_pmos w=7.2u l=0.13u",
               "xcload_sae sae vss cparasitic c=90f", "xcload_iso iso vss cparasitic c=50f"]
-    lines += [f"xcload_ws{word} ws{word} vss cparasitic c=2f" for word in range(1, BITS)]
-    lines += ["", "* write drivers, and the bitline load of the other 15 rows"]
+    lines += [f"xcload_ws{word} ws{word} vss cparasitic c=2f" for word in range(1 + len(EDGES_ROWS), BITS)]
+    lines += ["", "* write drivers, and the bitline load of the other rows"]
     lines += [f"xwd{bit} wdata{bit} gclk wr iso bl{bit} blb{bit} vvdd vss write_driver" for bit in range(BITS)]
     lines += [f"xcload_{line} {line} vss cparasitic c=10f" for line in names("bl") + names("blb")]
-    lines += [""] + drivers()
+    lines += [""] + drivers(masked=True, others=13)
     lines += ["", "* row under test on word 0, with its word-line driver, bitline precharge and flag load",
               f"xrow {COLUMNS}\n+ wl pre_b strobe iso match ml vdd vvdd vvss vss cam_row",
               "xwl0 ws0 iso wl vvdd vss wl_driver"]
     lines += [f"xpc{bit} bl{bit} blb{bit} pre_b vdd bl_precharge" for bit in range(BITS)]
-    lines += FLAG_LOAD + [""] + replica() + [""]
+    lines += FLAG_LOAD
+    for word, flag in enumerate(EDGES_ROWS, start=1):
+        lines += ["", f"* word {word}, never written",
+                  f"xrow{word} {COLUMNS}\n+ wl{word} pre_b strobe iso {flag} ml{word} vdd vvdd vvss vss cam_row",
+                  f"xwl{word} ws{word} iso wl{word} vvdd vss wl_driver",
+                  f"xl{flag} l{flag} {flag} vdd vss sg13g2_inv_1", f"xc{flag} {flag} vss cparasitic c=20f"]
+    lines += [""] + replica(others=13) + [""]
     lines += ["* stored words, held from retention: .ic on the high node of every cell"]
-    for row, word in (("xrow", edges_first_word()), ("xreplica", REPLICA)):
+    rows = [("xrow", edges_first_word())] + [(f"xrow{word}", value) for word, value in enumerate(EDGES_ROWS.values(), 1)]
+    for row, word in rows + [("xreplica", REPLICA)]:
         lines += [f".ic v({row}.xbit{bit}_{'q' if (word >> bit) & 1 else 'qb'})={{vdd}}" for bit in range(BITS)]
     return lines
 
 
-def edges_measures(taken):
-    """Both margins of every cycle, the hold and setup figures, and the function of the row."""
+def edges_measures(taken, after):
+    """Both margins of every cycle, the hold and setup figures, and the function of the rows."""
     half = "val='vdd/2'"
     lines = ["* latches close at gclkb falling in the column drivers, at stretch rising in the sequencer"]
-    margins, holds, errors = [], [], []
-    for cycle, kind in EDGES_PLAN:
+    margins, holds, errors, mask_errors = [], [], [], []
+    for cycle, kind, mask in EDGES_PLAN:
         rise, late = edges_edge(cycle), edges_edge(cycle) - 1.0
+        _, key, _, mask = taken[cycle]
+        next_key, _, next_mask = after[cycle]
         starts = {"search": ["srch"], "write": ["wr", "wl"], "read": ["wl"]}[kind]
-        lines += [f"* cycle {cycle}: {kind}{', inputs at the setup time' if cycle in EDGES_SETUP_CYCLES else ''}",
+        title = f"{kind}{f' masked {mask:#06x}' if mask else ''}"
+        lines += [f"* cycle {cycle}: {title}{', inputs at the setup time' if cycle in EDGES_SETUP_CYCLES else ''}",
                   f".meas tran clk{cycle} when v(clk)=vdd/2 rise=1 td={late:g}n",
                   f".meas tran close{cycle}_key when v(xsl0.gclkb)=vdd/2 fall=1 td={late:g}n",
                   f".meas tran close{cycle}_data when v(xwd0.gclkb)=vdd/2 fall=1 td={late:g}n",
@@ -369,13 +418,15 @@ def edges_measures(taken):
         for net in starts:
             lines += [f".meas tran start{cycle}_{net} when v({net})=vdd/2 rise=1 td={late:g}n",
                       f".meas tran end{cycle}_{net} when v({net})=vdd/2 fall=1 td={rise + PERIOD / 4:g}n"]
-        lines += [f".meas tran move{cycle}_key when v(xsl0.key_held)=vdd/2 cross=1 td={rise:g}n",
-                  f".meas tran move{cycle}_data when v(xwd0.d)=vdd/2 cross=1 td={rise:g}n",
-                  f".meas tran closed{cycle} param='max(max(close{cycle}_key, close{cycle}_data), close{cycle}_seq)'",
+        moves = [f"move{cycle}_{name}" for name in moving_enables((key, mask), (next_key, next_mask))] + [
+            f"move{cycle}_data"]
+        lines += [f".meas tran {move} when v({'xwd0.d' if move.endswith('data') else 'xsl0.' + move.split('_', 1)[1]})"
+                  f"=vdd/2 cross=1 td={rise:g}n" for move in moves]
+        lines += [f".meas tran closed{cycle} param='max(max(close{cycle}_key, close{cycle}_data), close{cycle}_seq)'",
                   f".meas tran start{cycle} param='{nested('min', [f'start{cycle}_{net}' for net in starts])}'",
                   f".meas tran end{cycle} param='{nested('max', [f'end{cycle}_{net}' for net in starts])}'",
                   f".meas tran rise_margin{cycle} param='start{cycle} - closed{cycle}'",
-                  f".meas tran fall_margin{cycle} param='min(move{cycle}_key, move{cycle}_data) - end{cycle}'",
+                  f".meas tran fall_margin{cycle} param='{nested('min', moves)} - end{cycle}'",
                   f".meas tran hold{cycle} param='closed{cycle} - clk{cycle}'"]
         if cycle not in EDGES_SETUP_CYCLES:
             lines.append(f".meas tran host{cycle} when v(key0)=vdd/2 cross=1 td={rise:g}n")
@@ -385,40 +436,54 @@ def edges_measures(taken):
     # setup: each setup cycle's inputs from the pin to the latch output, against the latch closing
     lines.append("* setup cycles: pin to latch output with the latch open, and the latch closing after it")
     setups, dq = [], []
-    for cycle, kind in EDGES_PLAN:
+    for cycle, kind, _ in EDGES_PLAN:
         if cycle not in EDGES_SETUP_CYCLES:
             continue
         at = edges_edge(cycle) - EDGES_SETUP - 0.05
-        pin, latch, close = {"write": ("wdata0", "xwd0.d", "data"), "search": ("key0", "xsl0.key_held", "key")}[kind]
+        _, key, _, mask = taken[cycle]
+        standing_key, _, standing_mask = after[cycle - 1]
+        if kind == "write":
+            latches = [("data", "wdata0", "xwd0.d")]
+        else:
+            latches = [(name, "key0", f"xsl0.{name}")
+                       for name in moving_enables((standing_key, standing_mask), (key, mask))]
+        close = "data" if kind == "write" else "key"
         enable = f"{kind}_en"
-        lines += [f".meas tran dq{cycle}_{close} trig v({pin}) {half} cross=1 td={at:g}n "
-                  f"targ v({latch}) {half} cross=1 td={at:g}n",
-                  f".meas tran dq{cycle}_enable trig v({enable}) {half} rise=1 td={at:g}n "
+        for name, pin, latch in latches:
+            lines += [f".meas tran dq{cycle}_{name} trig v({pin}) {half} cross=1 td={at:g}n "
+                      f"targ v({latch}) {half} cross=1 td={at:g}n",
+                      f".meas tran in{cycle}_{name} when v({latch})=vdd/2 cross=1 td={at:g}n"]
+        lines += [f".meas tran dq{cycle}_enable trig v({enable}) {half} rise=1 td={at:g}n "
                   f"targ v(xctrl.{kind}_q) {half} rise=1 td={at:g}n",
-                  f".meas tran in{cycle}_{close} when v({latch})=vdd/2 cross=1 td={at:g}n",
-                  f".meas tran in{cycle}_enable when v(xctrl.{kind}_q)=vdd/2 rise=1 td={at:g}n",
-                  f".meas tran setup{cycle} param='min(close{cycle}_{close} - in{cycle}_{close}, "
-                  f"close{cycle}_seq - in{cycle}_enable)'"]
+                  f".meas tran in{cycle}_enable when v(xctrl.{kind}_q)=vdd/2 rise=1 td={at:g}n"]
+        slacks = [f"close{cycle}_{close} - in{cycle}_{name}" for name, _, _ in latches]
+        lines.append(f".meas tran setup{cycle} param='{nested('min', slacks + [f'close{cycle}_seq - in{cycle}_enable'])}'")
         setups.append(f"setup{cycle}")
-        dq += [f"dq{cycle}_{close}", f"dq{cycle}_enable"]
+        dq += [f"dq{cycle}_{name}" for name, _, _ in latches] + [f"dq{cycle}_enable"]
 
-    # function: the row's cells after each write and at the end, and its flag after each search
+    # function: the written row's cells after each write and at the end, and every row's flag after each search
     word = edges_first_word()
     checks, flag_delays, flag = [], [], 0
-    for cycle, kind in EDGES_PLAN:
-        _, key, data = taken[cycle]
+    for cycle, kind, _ in EDGES_PLAN:
+        _, key, data, mask = taken[cycle]
         if kind == "write":
             word = data
             checks.append((f"cell{cycle}", f"cells after the write of cycle {cycle}", word, edges_edge(cycle)))
-        if kind == "search":
-            name = f"flag{cycle}"
-            lines.append(f".meas tran {name} find v(match) at={edges_edge(cycle) + EDGES_CHECK:g}n")
-            errors.append(f"({name} {'<' if key == word else '>'} vdd/2)")
-            if int(key == word) != flag:
-                flag = int(key == word)
-                lines.append(f".meas tran flag_delay{cycle} when v(match)=vdd/2 {'rise' if flag else 'fall'}=1 "
-                             f"td={edges_edge(cycle):g}n")
-                flag_delays.append(f"(flag_delay{cycle} - clk{cycle})")
+        if kind != "search":
+            continue
+        hits = {"match": hit(key, mask, word)} | {flag_net: hit(key, mask, value)
+                                                   for flag_net, value in EDGES_ROWS.items()}
+        if mask == ALL_MASKED:
+            assert all(hits.values())
+        for flag_net, hits_row in hits.items():
+            name = f"flag{cycle}" + (f"_word{flag_net[len('match'):]}" if flag_net != "match" else "")
+            lines.append(f".meas tran {name} find v({flag_net}) at={edges_edge(cycle) + EDGES_CHECK:g}n")
+            (mask_errors if mask else errors).append(f"({name} {'<' if hits_row else '>'} vdd/2)")
+        if int(hits["match"]) != flag:
+            flag = int(hits["match"])
+            lines.append(f".meas tran flag_delay{cycle} when v(match)=vdd/2 {'rise' if flag else 'fall'}=1 "
+                         f"td={edges_edge(cycle):g}n")
+            flag_delays.append(f"(flag_delay{cycle} - clk{cycle})")
     checks.append(("cellend", "cells at the end", word, edges_edge(EDGES_PLAN[-1][0])))
     for prefix, title, value, edge in checks:
         lines.append(f"* {title}")
@@ -428,7 +493,9 @@ def edges_measures(taken):
             lines.append(f".meas tran {name} find par('{sign}(v(xrow.xbit{bit}_q)-v(xrow.xbit{bit}_qb))') "
                          f"at={edge + EDGES_CHECK:g}n")
             errors.append(f"({name} < vdd/2)")
-    lines += [wrap(".meas tran edge_errors param='" + " + ".join(errors) + "'"), ""]
+    lines += [wrap(".meas tran edge_errors param='" + " + ".join(errors) + "'"),
+              "* flags of every row on the wrong side in the masked searches",
+              wrap(".meas tran mask_errors param='" + " + ".join(mask_errors) + "'"), ""]
 
     lines += ["* figures: both margins, the latches' closing after clk and the host's hold, the setup cycles' slack",
               wrap(f".meas tran margin_ps param='1e12*{nested('min', margins)}/(edge_errors == 0)'"),
@@ -452,16 +519,18 @@ def nested(function, terms):
 
 
 def latch_edges():
-    host, release, taken = edges_host()
+    host, release, taken, after = edges_host()
     stop = edges_edge(EDGES_PLAN[-1][0]) + EDGES_STOP
     setups = " and ".join(str(cycle) for cycle in EDGES_SETUP_CYCLES)
     write("latch_edges_host.inc", [f"* pd released at {release:g} ns, the next inputs {EDGES_HOLD:g} ns after each "
                                    f"rising edge, those of cycles {setups} {EDGES_SETUP:g} ns before it, stop at "
                                    f"{stop:g} ns"] + host.sources())
     write("latch_edges_fixture.inc", edges_fixture())
-    write("latch_edges_meas.inc", edges_measures(taken))
+    write("latch_edges_meas.inc", edges_measures(taken, after))
     nodes = [f"v(xrow.xbit{bit}_{side})" for bit in range(BITS) for side in ("q", "qb")]
-    write("latch_edges_save.inc", ["* storage nodes of the row under test", wrap(".save " + " ".join(nodes))])
+    nodes += [f"v({flag})" for flag in EDGES_ROWS] + ["v(mask0)", "v(xsl0.sl_en)", "v(xsl0.slb_en)"]
+    write("latch_edges_save.inc", ["* storage nodes of the row under test, the other flags and column 0's enables",
+                                   wrap(".save " + " ".join(nodes))])
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ module logic_bench;
   logic pd = 1'b1;
   logic search_en = 1'b0, write_en = 1'b0, read_en = 1'b0;
   logic [3:0] addr = 4'h0;
-  logic [15:0] key = 16'h0000, wdata = 16'h0000;
+  logic [15:0] key = 16'h0000, mask = 16'h0000, wdata = 16'h0000;
   bit clock_enable = 1'b1;
 
   // sequencer outputs
@@ -23,7 +23,7 @@ module logic_bench;
   wire [15:0] ws;
 
   // array
-  logic [15:0] key_held, data_held, bitline, rdata;
+  logic [15:0] key_held, mask_held, data_held, bitline, rdata;
   logic [15:0][15:0] stored;
   wire [15:0] match;
 
@@ -67,11 +67,13 @@ module logic_bench;
   endtask
 
   // Search-line and write drivers
-  // Their key and data latches are transparent while gclk is low, so one left open in a pulse shows as a
-  // wrong word. cam_model reads the key only at the rising edge of srch, and the latch check covers the rest.
-  always @(gclk, key, wdata)
+  // Their key, mask and data latches are transparent while gclk is low, so one left open in a pulse shows as a
+  // wrong word. cam_model reads the key and mask only at the rising edge of srch, and the latch check covers
+  // the rest.
+  always @(gclk, key, mask, wdata)
     if (gclk !== 1'b1) begin
       key_held = gclk === 1'b0 ? key : 'x;
+      mask_held = gclk === 1'b0 ? mask : 'x;
       data_held = gclk === 1'b0 ? wdata : 'x;
     end
 
@@ -81,7 +83,7 @@ module logic_bench;
       if (wr === 1'b1 && ws[w] === 1'b1) stored[w] = data_held;
       else if ((wr & ws[w]) !== 1'b0) stored[w] = 'x;
 
-    cam_model row (.pre_b, .srch, .iso, .key(key_held), .word(stored[w]), .match(match[w]));
+    cam_model row (.pre_b, .srch, .iso, .key(key_held), .mask(mask_held), .word(stored[w]), .match(match[w]));
   end
 
   // Bitlines and sense amplifiers
@@ -264,13 +266,15 @@ module logic_bench;
   // Called 1 ns after a rising edge. The inputs are held until a rising edge finds ready high, as the
   // handshake asks, and the scoreboard follows the operation that was taken: write over read over search.
   task automatic operate(input logic search, input logic write, input logic read, input logic [3:0] address,
-                         input logic [15:0] key_value, input logic [15:0] data_value, output int waited);
+                         input logic [15:0] key_value, input logic [15:0] mask_value,
+                         input logic [15:0] data_value, output int waited);
     bit taken;
     search_en = search;
     write_en = write;
     read_en = read;
     addr = address;
     key = key_value;
+    mask = mask_value;
     wdata = data_value;
     waited = 0;
     do begin
@@ -282,28 +286,33 @@ module logic_bench;
     if (!taken) fail($sformatf("operation not taken in %0d cycles", Patience));
     else if (write) {words[address], other_words[address]} = {2{data_value}};
     else if (read) {expected_rdata, other_rdata} = {words[address], other_words[address]};
-    else if (search) for (int w = 0; w < 16; w++) expected_match[w] = words[w] == key_value;
+    else if (search) for (int w = 0; w < 16; w++) expected_match[w] = ((words[w] ^ key_value) & ~mask_value) == 0;
   endtask
 
   task automatic write_word(input logic [3:0] address, input logic [15:0] value);
     int waited;
-    operate(1'b0, 1'b1, 1'b0, address, ~value, value, waited);
+    operate(1'b0, 1'b1, 1'b0, address, ~value, mask, value, waited);
   endtask
 
   task automatic read_word(input logic [3:0] address);
     int waited;
-    operate(1'b0, 1'b0, 1'b1, address, ~key, ~wdata, waited);
+    operate(1'b0, 1'b0, 1'b1, address, ~key, mask, ~wdata, waited);
   endtask
 
   task automatic search_key(input logic [15:0] value);
     int waited;
-    operate(1'b1, 1'b0, 1'b0, ~addr, value, ~value, waited);
+    operate(1'b1, 1'b0, 1'b0, ~addr, value, 16'h0000, ~value, waited);
+  endtask
+
+  task automatic search_masked(input logic [15:0] value, input logic [15:0] mask_value);
+    int waited;
+    operate(1'b1, 1'b0, 1'b0, ~addr, value, mask_value, ~value, waited);
   endtask
 
   // No operation, with every other input moving
   task automatic idle();
     int waited;
-    operate(1'b0, 1'b0, 1'b0, ~addr, ~key, ~wdata, waited);
+    operate(1'b0, 1'b0, 1'b0, ~addr, ~key, ~mask, ~wdata, waited);
   endtask
 
   task automatic check_retention();
@@ -332,6 +341,7 @@ module logic_bench;
       {search_en, write_en, read_en} = {search_en, write_en, read_en} + 3'd1;
       addr = addr + 4'd5;
       key = ~key;
+      mask = {mask[14:0], ~mask[15]};
       wdata = {wdata[14:0], ~wdata[15]};
       check_retention();
     end
@@ -340,10 +350,11 @@ module logic_bench;
   // The first operation is held from the release and must be taken at the rising edge after the
   // falling edge that samples the release.
   task automatic release_with(input logic search, input logic write, input logic read,
-                              input logic [3:0] address, input logic [15:0] value);
+                              input logic [3:0] address, input logic [15:0] value,
+                              input logic [15:0] mask_value);
     int waited;
     pd = 1'b0;
-    operate(search, write, read, address, value, value, waited);
+    operate(search, write, read, address, value, mask_value, value, waited);
     if (waited != 1) fail($sformatf("the operation held from the release waited %0d cycles for ready", waited));
   endtask
 
@@ -413,7 +424,7 @@ module logic_bench;
       if (stored[w] !== words[w] && stored[w] !== other_words[w])
         fail($sformatf("word %0d holds %h, expected %h", w, stored[w], words[w]));
     hold_retention(1);
-    release_with(1'b0, 1'b0, 1'b0, ~addr, ~key);
+    release_with(1'b0, 1'b0, 1'b0, ~addr, ~key, 16'h0000);
     for (int w = 0; w < 16; w++) read_word(w);
     if (words[address] !== other_words[address]) write_word(address, words[address]);
     step = "";
@@ -425,7 +436,7 @@ module logic_bench;
     // pd high from time zero, then a write held from the release
     repeat (3) @(posedge clk);
     #HostDelay;
-    release_with(1'b0, 1'b1, 1'b0, 4'd0, pattern(0));
+    release_with(1'b0, 1'b1, 1'b0, 4'd0, pattern(0), 16'h0000);
 
     for (int w = 1; w < 16; w++) write_word(w, pattern(w));
 
@@ -434,6 +445,27 @@ module logic_bench;
       search_key(pattern(w));
       search_key(pattern(w) ^ (16'h0001 << ((5 * w + 3) % 16)));
     end
+
+    // Masked searches
+    // The first takes the key of the plain miss just before it, so only the mask turns row 15 into a match.
+    // The words come in complementary pairs, so one unmasked bit splits the rows eight to eight. The rows that
+    // agree with the key there keep the flags of the all-masked search, and the rest fall.
+    search_masked(pattern(15) ^ 16'h4000, 16'h4000);
+    search_masked(16'h6B1D, 16'hFFFF);
+    search_masked(pattern(0) ^ 16'h0008, ~16'h0008);
+
+    // Same key, new mask: rows 3 and 10 match, then rows 2 and 10
+    search_masked(16'h0000, 16'hF0F0);
+    search_masked(16'h0000, 16'h0F0F);
+    search_key(pattern(4));
+
+    // A masked search held from a release. The mask latched before pd was all ones and a plain search
+    // would miss everywhere, so a stale or missing mask shows as wrong flags.
+    idle();
+    enter_retention();
+    hold_retention(2);
+    release_with(1'b1, 1'b0, 1'b0, 4'd8, pattern(8) ^ 16'h0001, 16'h000F);
+    search_key(pattern(8) ^ 16'h0001);
 
     // Readback, which leaves the flags alone
     idle();
@@ -444,15 +476,15 @@ module logic_bench;
     search_key(pattern(3));
 
     // Several enables at once: write wins over read, read over search
-    operate(1'b1, 1'b1, 1'b1, 4'd7, 16'h0180, 16'h4C2D, waited);
+    operate(1'b1, 1'b1, 1'b1, 4'd7, 16'h0180, 16'h0000, 16'h4C2D, waited);
     read_word(4'd7);
-    operate(1'b1, 1'b0, 1'b1, 4'd12, pattern(2), 16'h0000, waited);
+    operate(1'b1, 1'b0, 1'b1, 4'd12, pattern(2), 16'h0000, 16'h0000, waited);
 
     // Retention with the clock running, and a search held from the release
     idle();
     enter_retention();
     hold_retention(4);
-    release_with(1'b1, 1'b0, 1'b0, 4'd3, pattern(5) ^ 16'h0400);
+    release_with(1'b1, 1'b0, 1'b0, 4'd3, pattern(5) ^ 16'h0400, 16'h0000);
     read_word(4'd5);
 
     // Retention with the clock stopped, and a write held from the release
@@ -463,7 +495,7 @@ module logic_bench;
     check_retention();
     clock_enable = 1'b1;
     hold_retention(1);
-    release_with(1'b0, 1'b1, 1'b0, 4'd5, 16'h2DB4);
+    release_with(1'b0, 1'b1, 1'b0, 4'd5, 16'h2DB4, 16'h0000);
     for (int w = 0; w < 16; w++) read_word(w);
     search_key(16'h2DB4);
     idle();

@@ -2,7 +2,8 @@ cam16x16 macro bench: release with a write held, 16 writes, 32 searches at 50 MH
 .include ../spice/cam16x16.sp
 
 * Whole-macro runs use reltol=1e-3, not the 1e-4 of the block benches. Every figure here is a logic level, a
-* time of a nanosecond or more, or an average supply current.
+* time of a nanosecond or more, or an average supply current. The step limit is 2 ns, not 0.5 ns: the long
+* steps fall in the settled stretches of each cycle, and the edges keep the steps that the error control sets.
 .options reltol=1e-3
 
 * supplies: the macro alone on vsup, the host on vh
@@ -22,12 +23,19 @@ xh_clk clk h_clk vh 0 sg13g2_buf_8
 * the pattern held in retention
 .include cam16x16_pattern.inc
 
+* word lines, for the split of every write at their fall
+.save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
++ v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+
 .control
-tran 0.05n 1304n 0 0.5n
+tran 0.05n 1304n 0 2n
 .include cam16x16_split.inc
 
 * the write held from the release
 .include macro_first_write.inc
+
+* every write at the fall of its word line
+.include macro_write_split.inc
 
 * search power over the 32 search cycles
 meas tran supply_avg avg i(vsup) from=342n to=982n

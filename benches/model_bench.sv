@@ -8,14 +8,14 @@ module model_bench;
 
   localparam logic [15:0] Word = 16'h5a3c;
   localparam int Rows = 5;
-  localparam logic [Rows*16-1:0] Masks = {16'hffff, 16'h1089, 16'h1008, 16'h1000, 16'h0000};
+  localparam logic [Rows*16-1:0] Flips = {16'hffff, 16'h1089, 16'h1008, 16'h1000, 16'h0000};
 
-  function automatic logic [15:0] mask(input int row);
-    return Masks[row*16+:16];
+  function automatic logic [15:0] flips(input int row);
+    return Flips[row*16+:16];
   endfunction
 
   function automatic int count(input int row);
-    return $countones(mask(row));
+    return $countones(flips(row));
   endfunction
 
   reg pre_b = 0;
@@ -37,6 +37,7 @@ module model_bench;
         .srch(srch),
         .iso(iso),
         .key(key[r]),
+        .mask(16'h0000),
         .word(Word),
         .match(match[r])
     );
@@ -63,7 +64,7 @@ module model_bench;
     #10 srch = 0;
     #0.5 pre_b = 0;
     #9.5 pre_b = 1;
-    for (int i = 0; i < Rows; i++) key[i] = Word ^ mask(i);
+    for (int i = 0; i < Rows; i++) key[i] = Word ^ flips(i);
     srch = 1;
     #10 srch = 0;
     #0.5 pre_b = 0;

@@ -2,7 +2,8 @@ cam16x16 wake bench: retention with the clock running, release with a search hel
 .include ../spice/cam16x16.sp
 
 * Whole-macro runs use reltol=1e-3, not the 1e-4 of the block benches. Every figure here is a logic level, a
-* time of a nanosecond or more, or an average supply current.
+* time of a nanosecond or more, or an average supply current. The step limit is 2 ns, not 0.5 ns: the long
+* steps fall in the settled stretches of each cycle, and the edges keep the steps that the error control sets.
 .options reltol=1e-3
 
 * supplies: the macro alone on vsup, the host on vh
@@ -23,7 +24,7 @@ xh_clk clk h_clk vh 0 sg13g2_buf_8
 .include cam16x16_pattern.inc
 
 .control
-tran 0.05n 424n 0 0.5n
+tran 0.05n 424n 0 2n
 .include cam16x16_split.inc
 
 * retention current over two cycles with the clock running

@@ -7,13 +7,15 @@
 // the leakage of a row with no conducting path less its keeper. The strobe rises a fixed delay after the replica
 // matchline crosses its sense threshold, and the flag latch is transparent while the strobe is high, so the flag
 // changes at the later of the row's own crossing and the strobe, plus the latch delay. Every parameter is measured on
-// transistors at one corner and read at time zero from the file named by +cam_model_params=PATH.
+// transistors at one corner and read at time zero from the file named by +cam_model_params=PATH. A high mask bit
+// keeps both search lines of its column low, so that bit never counts as a mismatch.
 
 module cam_model (
     input  wire        pre_b,
     input  wire        srch,
     input  wire        iso,
     input  wire [15:0] key,
+    input  wire [15:0] mask,
     input  wire [15:0] word,
     output reg         match
 );
@@ -300,7 +302,7 @@ module cam_model (
   // search pulse
   always @(posedge srch) begin
     search_rise = $realtime * 1e-9;
-    mismatches = popcount(key ^ word);
+    mismatches = popcount((key ^ word) & ~mask);
     replica_crossed = 0;
   end
 

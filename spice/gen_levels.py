@@ -3,7 +3,8 @@
 
 ngspice reads a node that stands after the hundredth word of an instance line as a parameter reference when a
 parameter of that name exists, so vdd there became the node {vdd}. The array level has 103 ports, and its supply
-and control ports come first to keep every such name well inside the first hundred words.
+and control ports come first to keep every such name well inside the first hundred words. The macro has 108
+ports, so its supplies come first as well.
 """
 from pathlib import Path
 
@@ -51,8 +52,8 @@ def cam_array():
 
 
 def cam16x16():
-    top_ports = (f"clk pd search_en write_en read_en {ports('addr', 4)} {ports('key', BITS)} {ports('wdata', BITS)} "
-                 f"{ports('match', WORDS)} {ports('rdata', BITS)} ready vdd vss")
+    top_ports = (f"vdd vss clk pd search_en write_en read_en {ports('addr', 4)} {ports('key', BITS)} "
+                 f"{ports('mask', BITS)} {ports('wdata', BITS)} {ports('match', WORDS)} {ports('rdata', BITS)} ready")
     columns = f"{ports('bl', BITS)} {ports('blb', BITS)} {ports('sl', BITS)} {ports('slb', BITS)}"
     text = ["* cam16x16: the whole macro", BANNER.rstrip(),
             ".include cam_array.sp", ".include cam_ctrl.sp", "",
@@ -70,7 +71,7 @@ def cam16x16():
     text += [f"xwl{word} ws{word} iso wl{word} vvdd vss wl_driver" for word in range(WORDS)]
     text += ["", "* columns"]
     for bit in range(BITS):
-        text += [f"xsl{bit} key{bit} gclk srch iso sl{bit} slb{bit} vvdd vss sl_driver",
+        text += [f"xsl{bit} key{bit} mask{bit} gclk srch iso sl{bit} slb{bit} vvdd vss sl_driver",
                  f"xwd{bit} wdata{bit} gclk wr iso bl{bit} blb{bit} vvdd vss write_driver",
                  f"xpre{bit} bl{bit} blb{bit} pre_b vdd bl_precharge",
                  f"xsa{bit} bl{bit} blb{bit} sae iso rdata{bit} vvdd vss sense_amp"]
