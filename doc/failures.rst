@@ -262,3 +262,25 @@ stepping succeeded with either row's lines alone; more iterations, more stepping
 on every node and reltol at signoff's 1e-4 did not help. With gmin at 1e-13 (ngspice's default is 1e-12) dynamic gmin
 stepping converges at all five corners, and margin_ps (schematic with the extracted row and replica) moved from
 712.5 ps in the CI run of commit e2f4457 to 712.4 ps in that of commit 9509f4f at ss, and not at all at tt.
+
+Enable latches that woke undecided
+----------------------------------
+
+The first run of the latch_edges bench with the mask's latches (``signoff sim`` at fs, schematic with the extracted
+row and replica, before commit 496ca79 landed its latch) stopped at 4.01 ns with ngspice's ``timestep too small``,
+and the wake bench failed at fs as well. Read from the raw file of a rerun by hand: during the wake-up gclk
+is high, so every enable latch holds, and as vvdd ramped from 0.1 to 0.65 V all 32 of them sat at the same
+undecided levels (sl_en 0.198 V, its inverse 0.302 V at vvdd 0.658 V), 32 symmetric latches about to resolve
+together, which leaves Newton's method near a singular matrix. Cause: the enable latch had no defined state at
+power-up. Fix: a minimum NMOS from each enable to vss gated by iso, which is high from pd until ready rises, so
+each latch wakes holding a low enable; iso falls a flop delay after the delayed falling edge, while gclk is low
+and the input stage drives the latch, so the reset fights the input stage only briefly in the low phase and
+touches no setup or hold. Both benches then ran at fs, and latch_edges at all five corners with mask_errors 0.
+
+Two checks under one name
+-------------------------
+
+In the first latch_edges deck that benches/gen_row_benches.py wrote with the masked cycles, the check of row 1's
+flag in cycle 1 and the check of word 0's flag in cycle 11 were both named flag11, because the name joined the
+cycle and the row with nothing between them. Found before the deck was committed. The names now carry the word
+(flag1_word1).

@@ -24,6 +24,7 @@ xmefp1 sl_hp sl_enb vvdd vvdd sg13_lv_pmos w=0.15u l=0.13u   $ weak feedback, ov
 xmefp2 sl_en gclkb sl_hp vvdd sg13_lv_pmos w=0.15u l=0.13u   $ minimum
 xmefn2 sl_en gclk sl_hn vss sg13_lv_nmos w=0.15u l=0.13u     $ minimum
 xmefn1 sl_hn sl_enb vss vss sg13_lv_nmos w=0.15u l=0.13u     $ minimum
+xmerst sl_en iso vss vss sg13_lv_nmos w=0.15u l=0.13u   $ clears the enable until ready, so the latch wakes decided; minimum beats the series feedback pull-up
 
 * slb_en = NOR(key, mask)
 xmfp1 slb_p1 mask vvdd vvdd sg13_lv_pmos w=0.45u l=0.13u     $ as in the SL latch
@@ -38,6 +39,7 @@ xmffp1 slb_hp slb_enb vvdd vvdd sg13_lv_pmos w=0.15u l=0.13u   $ as in the SL la
 xmffp2 slb_en gclkb slb_hp vvdd sg13_lv_pmos w=0.15u l=0.13u   $ as in the SL latch
 xmffn2 slb_en gclk slb_hn vss sg13_lv_nmos w=0.15u l=0.13u     $ as in the SL latch
 xmffn1 slb_hn slb_enb vss vss sg13_lv_nmos w=0.15u l=0.13u     $ as in the SL latch
+xmfrst slb_en iso vss vss sg13_lv_nmos w=0.15u l=0.13u   $ as in the SL latch
 
 * SL = sl_en AND srch
 xmatp1 sl_gate sl_en vvdd vvdd sg13_lv_pmos w=0.60u l=0.13u     $ raises the driver gate sl_gate the end of the search
