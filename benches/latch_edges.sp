@@ -14,7 +14,8 @@ latch_edges: the input latches against the operation pulses at both clock edges,
 * it moved margin_ps by 11 ps and took a third of the CPU of 1e-4. At ss the operating point with the cells' .ic
 * lines found no solution by gmin or source stepping and fell back to ngspice's transient op; with gmin at 1e-13
 * (default 1e-12) dynamic gmin stepping finds it at every corner. A 2 ns step limit in place of 0.5 ns left
-* every figure within 0.1 ps at tt and took 40% of the CPU off.
+* margin_ps within 0.3 ps and mask_errors at 0 at every corner, with 10% fewer timepoints at tt (testbench
+* notes, Integration settings).
 .options reltol=1e-3 gmin=1e-13
 
 * supplies: the macro's blocks on vdd, the host on vh

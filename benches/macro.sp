@@ -4,6 +4,8 @@ cam16x16 macro bench: release with a write held, 16 writes, 32 searches at 50 MH
 * Whole-macro runs use reltol=1e-3, not the 1e-4 of the block benches. Every figure here is a logic level, a
 * time of a nanosecond or more, or an average supply current. The step limit is 2 ns, not 0.5 ns: the long
 * steps fall in the settled stretches of each cycle, and the edges keep the steps that the error control sets.
+* At every corner it left search_power within 0.03% and write_split within 0.03 points of 0.5 ns, with
+* 11 to 14% fewer timepoints (testbench notes, Integration settings).
 .options reltol=1e-3
 
 * supplies: the macro alone on vsup, the host on vh

@@ -4,6 +4,9 @@ cam16x16 wake bench: retention with the clock running, release with a search hel
 * Whole-macro runs use reltol=1e-3, not the 1e-4 of the block benches. Every figure here is a logic level, a
 * time of a nanosecond or more, or an average supply current. The step limit is 2 ns, not 0.5 ns: the long
 * steps fall in the settled stretches of each cycle, and the edges keep the steps that the error control sets.
+* At every corner it left wake_ns within 0.07 ns, separation_mv and the verdicts unchanged and the
+* retention current at ff within 1 nA of 0.5 ns, with 14 to 16% fewer timepoints (testbench notes,
+* Integration settings).
 .options reltol=1e-3
 
 * supplies: the macro alone on vsup, the host on vh

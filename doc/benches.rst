@@ -64,8 +64,12 @@ Benches
        16 reads. Every flag, rdata bit and ready is checked twice in every cycle, also in write and read cycles.
        The first write, to word 0, is held from the release, and every cell of the array and the replica is
        compared at 41.5 ns, before the second write, with word 0's new value and the other words' old ones.
-     - errors, first_write_errors (cells wrong after the write held from the release), search_power_uw (over the
-       32 search cycles), op_split_v, timepoints
+       Every write's 16 storage-node splits are sampled at the 50% fall of its own word line. The searches are
+       plain: the mask pins are tied low.
+     - errors, first_write_errors (cells wrong after the write held from the release), write_split_pct (the least
+       split of any written cell towards its new value at the fall of its word line, in percent of the supply;
+       under 50, or a cell on the wrong side, fails the write_split row), search_power_uw (over the 32 search
+       cycles), op_split_v, timepoints
    * - wake
      - Retention with the clock running for three cycles, release 1 ns after a rising edge with a search held from
        the release, then 16 reads.
@@ -83,18 +87,22 @@ Benches
        settle_tau_us, entry_span_tau (the run fails under 5), least_split_mv, the peak of every word line, wr
        and srch after pd, timepoints
    * - latch_edges
-     - The sequencer, header and footer, the 16 sl_drivers and write_drivers with lumped loads for the other
-       rows, one extracted word row with its wl_driver and bitline precharge, and the extracted replica row with
-       ml_strobe. From retention, release with a write held, then write, search (hit), search (miss on every
-       bit), write of every bit inverted, search (hit) and read, each cycle's inputs arriving 0.5 ns after the
-       previous rising edge (the hold time) as the complement of the current ones. Then a write of every other
-       bit inverted and a search (hit) whose inputs arrive 0.5 ns before their rising edge (the setup time), with
-       the complement of the previous inputs and the previous operation standing until then. 180 ns.
-     - margin_ps (the least, over all eight cycles, of the last latch closing to the first pulse at half supply,
-       and of the last pulse falling through half supply to the first key or data latch output of column 0
-       moving; divided by zero when a cell or flag is wrong), rise_margin_ps, fall_margin_ps, edge_errors,
-       close_after_clk_ns (latest latch closing after clk), host_hold_ns, setup_slack_ns (latch closing less the
-       setup cycles' inputs reaching the latch outputs), dq_ns (pin to latch output with the latch open)
+     - The sequencer, header and footer, the 16 sl_drivers (with the mask) and write_drivers with lumped loads for
+       the other rows, one extracted word row with its wl_driver and bitline precharge, two more extracted rows
+       that hold fixed words, and the extracted replica row with ml_strobe. From retention, release with a search
+       held (low byte masked), then write, search (hit), search (miss on every bit), write of every bit inverted,
+       search (hit), search with every bit masked, search with bit 0 alone compared (a miss in row 1) and read,
+       each cycle's inputs arriving 0.5 ns after the previous rising edge (the hold time) as the complement of
+       the current ones, mask included. Then a write of every other bit inverted and a search with the high byte
+       masked, whose inputs arrive 0.5 ns before their rising edge (the setup time), with the complement of the
+       previous inputs and the previous operation standing until then. 11 cycles, 240 ns.
+     - margin_ps (the least, over all eleven cycles, of the last latch closing to the first pulse at half supply,
+       and of the last pulse falling through half supply to the first key, mask or data latch output of column 0
+       moving; divided by zero when a cell or a flag of a plain search is wrong), rise_margin_ps,
+       fall_margin_ps, edge_errors, mask_errors (flags of the three rows on the wrong side in the four masked
+       searches), close_after_clk_ns (latest latch closing after clk), host_hold_ns, setup_slack_ns (latch
+       closing less the setup cycles' inputs reaching the latch outputs), dq_ns (pin to latch output with the
+       latch open), flag_after_clk_ns
    * - row_search
      - One extracted word row with its 16 search-line drivers, the load of 15 more rows on every search line, the
        replica row (also extracted) and ml_strobe. Exact match, single-bit miss on bit 12, exact match, then a
@@ -297,24 +305,29 @@ where the reset has least time to act.
 logic_bench (benches/logic_bench.sv) drives cam_ctrl from host registers 1 ns after each rising edge at 50 MHz. The
 SDF carries the delays of the outputs loaded as the SDC's set_load lines give (flow/cam_ctrl.sdc), and the run
 stops with an error when an output matches no set_load line or more than one. A behavioural array stores the
-words written while wr and a word select are high, takes the key and data through latches that are transparent
-while gclk is low, as the drivers' are, gives each of its 16 rows a cam_model instance for the flag (typical
+words written while wr and a word select are high, takes the key, mask and data through latches that are
+transparent while gclk is low, as the drivers' are, gives each of its 16 rows a cam_model instance for the flag (typical
 parameters from tests/cases/cam_model_tt.params), and fires the sense amplifiers at sae on bitlines that exist
-only while the precharge is off. The bench writes, searches exact and with a single-bit miss, reads, enters
-retention in an idle cycle with the clock running and stopped, and releases with a search and a write held from
+only while the precharge is off. The bench writes, searches exact and with a single-bit miss, runs six masked
+searches (a single-bit miss turned into a match by masking its bit, every bit masked, one bit compared so that the
+complementary words split eight to eight, the same key under two masks, and a search held from a release with the
+mask of the last search before pd all ones), reads, enters retention in an idle cycle with the clock running and stopped, and releases with a search and a write held from
 the release. Then it raises pd at 14 moments of a write, a read and an idle cycle (0.05 to 5 ns into the high
 phase, 0.05 to 9.5 ns into the low phase), 42 cases, each with the next write (word 7, every bit inverted) on the
 pins, checks every word after a release, and rewrites any word that a cut write left undefined. It checks that no
 srch, wr, sae or word select rises while ready is low, or while pd is high unless the clock edge before pd launched
 it, that no output leaves its retention level while pd is high and ready low, that no pulse is high while stretch
 or gclk is low (an input latch open), that pre_b falls at least 0.5 ns after clk falls, and that flags and rdata
-are right. In the ``.ci/run`` of commit 9509f4f (sequencer netlist with the kit cells' Liberty delays, no
-transistors) it reported no failure. It printed:
+are right. In the ``.ci/run`` of commit @CI@ (sequencer netlist with the kit cells' Liberty delays, no
+transistors) it reported no failure, the masked searches included. The mask adds no cell to the sequencer, but
+its latches add 1.2 um of gate a column to gclk and 0.3 um to iso, so the SDC's loads on them went from 0.074 to
+0.104 pF and from 0.098 to 0.105 pF (see the design failures); the gclk figures moved by up to 0.05 ns, the others
+not at all. It printed (the ``.ci/run`` of commit 9509f4f, before the mask, in brackets):
 
 .. list-table::
    :header-rows: 1
 
-   * - logic_bench, ``.ci/run`` of commit 9509f4f
+   * - logic_bench, ``.ci/run`` of commit @CI@
      - Fast Liberty
      - Slow Liberty
    * - Least delay from clk falling to pre_b falling
@@ -324,11 +337,11 @@ transistors) it reported no failure. It printed:
      - 0.241 ns
      - 0.591 ns
    * - Least time from the input latches closing to a pulse rising (stretch, gclk)
-     - 0.364, 0.368 ns
-     - 0.866, 0.885 ns
+     - 0.364, 0.352 ns (0.364, 0.368)
+     - 0.866, 0.845 ns (0.866, 0.885)
    * - Least time from the pulses falling to an input latch opening (stretch, gclk)
-     - 0.498, 0.500 ns
-     - 1.207, 1.189 ns
+     - 0.498, 0.519 ns (0.498, 0.500)
+     - 1.207, 1.238 ns (1.207, 1.189)
 
 It takes about 17 s. Not covered there: Icarus runs none of the kit models' timing checks, so latch setup, hold and
 recovery are not checked in it; latch_edges times them on transistors. The ready flop's reset-to-output arc keeps
@@ -354,7 +367,8 @@ understates the fast corner's hold slack. The first run found a fanout of 11 on 
 latch-reset buffer (see the design failures). With it, the run of 2026-12-24 reported no routing or antenna
 violation and a worst slack of 0.609 ns at the slow corner and 0.256 ns at the fast one, both hold. With the pulse
 gate and gclk of this circuit, the ``.ci/run`` of commit 9509f4f reported no violation and a worst slack of
-0.534 ns (slow) and 0.339 ns (fast), both hold, in about 50 s. The SDC keeps the inputs 1 ns after the rising
+0.534 ns (slow) and 0.339 ns (fast), both hold, in about 50 s. With the mask's latches on gclk and iso in the
+SDC's loads, the ``.ci/run`` of commit @CI@ reported the same: no violation, and 0.534 and 0.339 ns. The SDC keeps the inputs 1 ns after the rising
 edge, as the benches' host drives them; the datasheet's 0.5 ns hold and setup times come from latch_edges on
 transistors, which the flow does not time.
 
@@ -910,6 +924,42 @@ tt on commit b1a9e53 with extracted and with schematic rows side by side: 1,920 
 a timepoint and 140 timepoints a cycle over 65 cycles. An earlier version of these notes put the extracted rows'
 share at 30 to 50% from two CI runs of different designs.
 
+Cost of the mask
+~~~~~~~~~~~~~~~~
+
+The mask adds no cycle to any whole-macro bench: the macro bench's 32 searches stay plain, with the mask pins tied
+low, and the masked searches run on latch_edges. Its devices enter every deck that holds the column drivers. Each
+sl_driver grew from 26 to 44 transistors (two enable latches with clocked NOR inputs, and their reset devices, in
+place of one key latch), 288 more in the macro: the cam16x16 schematic went from 4,524 to 4,812 transistors (+6.4%),
+beside the sequencer's 61 kit cells. The macro bench at tt on the circuit before the mask (commit 9509f4f) and on
+this one (commit 5bdc42b), both at the 0.5 ns tmax, ``signoff sim`` side by side on an otherwise idle machine
+(2026-12-25, extracted rows):
+
+.. list-table::
+   :header-rows: 1
+
+   * - macro, tt, tmax 0.5 ns
+     - Before the mask (9509f4f)
+     - With the mask (5bdc42b)
+   * - Timepoints
+     - 9,333
+     - 9,269
+   * - CPU (user, GNU time)
+     - 1,633 s
+     - 1,732 s (+6.1%)
+   * - CPU a timepoint
+     - 0.175 s
+     - 0.187 s (+6.8%)
+   * - search_power_uw
+     - 176.22
+     - 180.46 (+2.4%)
+
+The CPU grows with the devices, as the review of the sign-off cost estimated (6 to 7% of every whole-macro deck).
+The search power grows with the enable latches. gclk now drives 3.7 um of gate a column where it drove 2.5 um,
+about 30 fF more in all, about 2 uW at 1.2 V and 50 MHz (an estimate from the gate widths); the rest is taken to be
+the latches' own clocked nodes, which were not measured apart. The 2 ns tmax (below) takes back about the same
+share on the macro bench. latch_edges grew from 9 cycles with one extracted row to 11 cycles with three: @LECOST@.
+
 Integration settings
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -991,13 +1041,113 @@ retention_ua, then accepted timepoints and CPU seconds; errors were 0 in every r
      - 20.38 ns; 692.9 mV; 1.0303 uA; 2,709; 497 s
      - 20.43 ns (+0.2%); 693.5 mV; 1.0292 uA; 1,420; 318 s
 
-No setting holds every figure to 1% at every corner with every run finished, so both whole-macro decks keep the
-default. Two of the settings stopped at ss on the host's clock buffer, a kit sg13g2_buf_8 that the default
+No setting holds every figure to 1% at every corner with every run finished, so both whole-macro decks kept the
+default under that rule. Two of the settings stopped at ss on the host's clock buffer, a kit sg13g2_buf_8 that the default
 integrates without complaint; the ringing check of the trapezoidal rule on the storage nodes and matchlines was
 therefore not needed and was not made.
 
 The wake bench's retention current is a few nanoamperes or less except at the 85 C corners, near what an average
 of a clocked circuit over 40 ns resolves, and the trapezoidal setting moved it by 21% at tt and 44% at sf.
+
+That rule could not pass by construction: it compared every printed figure, the retention current at the noise
+floor and the timepoint count among them. A setting is now judged bench by bench on the figures that rows judge, at
+each row's own corners: each stays within 1% of the default or within an absolute floor of its measure (10 ps for a
+time, 1 mV for a voltage, 10 nA for a current), whichever is larger, and every verdict stays the same. Counts, such
+as timepoints, are shown but not compared.
+
+Under it, a 2 ns tmax at the default gear and reltol=1e-3 was run beside the 0.5 ns default at every corner on the
+macro, wake and latch_edges decks. The runs are ``signoff sim`` of each bench on the circuit of commit 5bdc42b (the
+mask's latches included, schematic with extracted rows), outside CI, 3 to 8 runs at once on the 8 cores
+(2026-12-25): the 2 ns runs on the committed decks, the 0.5 ns runs on copies with only the tmax changed. CPU is the
+user time under GNU time; the runs shared the machine in different mixes, so CPU compares only within a bench at a
+corner, and not closely; the timepoints are ngspice's accepted points.
+
+The macro bench, judged by function_tt and function (errors), wake_first_write (first_write_errors), write_split
+(write_split_pct) at every corner and search_power at tt. errors and first_write_errors were 0 in every run. Each
+cell gives write_split_pct, search_power_uw, timepoints, CPU:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tmax 0.5 ns (default)
+     - tmax 2 ns
+   * - tt
+     - 99.251%; 180.46 uW; 9,269; 1,869 s
+     - 99.251%; 180.52 uW (+0.03%); 8,115; 1,757 s
+   * - ss
+     - 99.308%; 141.37 uW; 9,123; 1,986 s
+     - 99.336%; 141.39 uW; 8,141; 1,906 s
+   * - ff
+     - 99.227%; 237.71 uW; 9,416; 1,824 s
+     - 99.228%; 237.79 uW; 8,146; 1,730 s
+   * - sf
+     - 99.408%; 143.66 uW; 9,270; 1,909 s
+     - 99.408%; 143.68 uW; 8,164; 1,837 s
+   * - fs
+     - 99.142%; 146.59 uW; 8,904; 1,814 s
+     - 99.141%; 146.61 uW; 7,878; 1,749 s
+
+The wake bench, judged by wake (wake_ns), wake_errors, wake_separatrix (separation_mv) at every corner and
+retention_current (retention_ua) at ff. errors was 0 in every run. Each cell gives wake_ns, separation_mv,
+retention_ua, timepoints, CPU:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tmax 0.5 ns (default)
+     - tmax 2 ns
+   * - tt
+     - 21.38 ns; 646.5 mV; 0.0194 uA; 2,684; 503 s
+     - 21.43 ns (+0.23%); 646.5 mV; 0.0211 uA; 2,283; 478 s
+   * - ss
+     - 22.82 ns; 540.4 mV; 0.0022 uA; 2,609; 582 s
+     - 22.83 ns; 540.4 mV; 0.0024 uA; 2,249; 589 s
+   * - ff
+     - 20.79 ns; 692.5 mV; 1.0294 uA; 2,739; 523 s
+     - 20.79 ns; 692.5 mV; 1.0291 uA; 2,291; 525 s
+   * - sf
+     - 22.06 ns; 528.4 mV; 0.0048 uA; 2,691; 533 s
+     - 22.06 ns; 528.4 mV; 0.0053 uA; 2,289; 549 s
+   * - fs
+     - 22.02 ns; 568.4 mV; 0.1301 uA; 2,602; 545 s
+     - 22.09 ns (+0.32%); 568.4 mV; 0.1300 uA; 2,230; 506 s
+
+The latch_edges bench, judged by latch_edge_margin (margin_ps) and mask_errors at every corner. mask_errors was 0
+in every run. Each cell gives margin_ps and CPU; the timepoints were counted at tt in a second pair of runs with
+ngspice's ``acct`` option, which ran side by side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tmax 0.5 ns (default)
+     - tmax 2 ns
+   * - tt
+     - 486.971 ps; 195 s (2,196 timepoints, 167 s, in the pair)
+     - 486.972 ps; 154 s (1,975 timepoints, 149 s, in the pair)
+   * - ss
+     - 676.132 ps; 198 s
+     - 676.139 ps; 164 s
+   * - ff
+     - 401.402 ps; 191 s
+     - 401.395 ps; 152 s
+   * - sf
+     - 573.832 ps; 195 s
+     - 573.829 ps; 157 s
+   * - fs
+     - 647.618 ps; 181 s
+     - 647.828 ps; 146 s
+
+Every judged figure stays within its floor or its 1%, and every verdict is the same, so the 2 ns tmax is kept on
+all three decks. The largest moves are wake_ns by 0.07 ns at fs and 0.05 ns at tt (0.3% and 0.2%), 0.21 ps of
+latch_edges margin at fs, 0.03% of search power at tt and ff, and 0.028 points of write_split at ss. The saving is
+smaller in CPU than in timepoints: the macro bench takes 11 to 14% fewer timepoints and 3.6 to 6.0% less CPU,
+because the longer steps take more Newton iterations each; the wake bench takes 14 to 16% fewer timepoints and
+about the same CPU, within the spread of the machine; latch_edges takes 10% fewer timepoints and 11% less CPU in
+the pair run side by side. The design review had measured the 2 ns tmax on the macro deck at tt alone, before the
+mask (9,242 to 8,037 timepoints, search power within 0.03%); the five corners bear that out.
 
 Faults
 ~~~~~~

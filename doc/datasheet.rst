@@ -47,6 +47,11 @@ Ports
      - in
      - 16
      - Search key.
+   * - mask
+     - in
+     - 16
+     - High leaves that bit out of the search: both search lines of its column stay low, so every word matches in
+       that bit. Latched with the key. Low on every bit gives the plain binary search.
    * - wdata
      - in
      - 16
@@ -92,6 +97,16 @@ discharged matchline is never latched as a match.
 **Write and read.** A write raises the addressed word line in the high phase while the write drivers pull BL or
 BLB of every column low. A read raises the word line on bitlines precharged to vdd, and at the falling edge the
 latch-type sense amplifier of each column fires and holds rdata. Both take the whole word.
+
+**Masked search.** mask is captured with the key. Each column's latch holds its two search-line enables, key and
+not mask for SL and not key and not mask for SLB, so a masked column raises neither search line, and no cell of
+that column can open a path from its matchline. The timed path from srch to the search line is the same two-input
+gate as in a plain search, and the replica's search line ignores the mask, so the strobe and the flag timing do not
+change. A masked search is a group filter. With key 0x5A00 and mask 0x00FF only the high byte is compared, so every
+word from 0x5A00 to 0x5AFF matches, a device prefix of 256 addresses. With mask 0x0003 a key of 0x1234 finds the
+four words 0x1234 to 0x1237. An all-ones mask makes every word match, and each mask bit that is low compares its
+bit as in a plain search. The mask may change from one search to the next, with the setup and hold times of the
+key.
 
 **Ready handshake.** ready is low in retention and rises at the falling edge where the release of pd is sampled.
 An operation may be held from the release: it is ignored while ready is low and taken at the first rising edge
@@ -158,11 +173,12 @@ flag 9.5 and 19.5 ns after the rising edge of each search, and every rdata bit 4
 edge of each read, at every corner. It found no wrong flag or bit. At tt the flag of a single-bit miss falls about 1.35 ns
 after the clock's rising edge at the row benches' control buffers (the flag_glitch bench, see the first plot).
 
-**Setup and hold.** Every input (the enables, addr, key and wdata) must be steady from 0.5 ns before the rising
+**Setup and hold.** Every input (the enables, addr, key, mask and wdata) must be steady from 0.5 ns before the rising
 edge of clk to 0.5 ns after it, at every corner, both times taken at half supply on the pins. The latch_edges
-bench drives the next inputs exactly 0.5 ns after each rising edge, as the complement of the current ones, and two
-operations' inputs exactly 0.5 ns before their rising edge, and checks the row's cells and flag after each. Its
-figures, from the ``.ci/run`` of commit 9509f4f (schematic with the extracted row and replica):
+bench drives the next inputs exactly 0.5 ns after each rising edge, as the complement of the current ones (mask
+included), and two operations' inputs exactly 0.5 ns before their rising edge, and checks the written row's cells
+and three rows' flags after each. Four of its eleven cycles are masked searches (see below). Its figures, from the
+``.ci/run`` of commit @CI@ (schematic with the extracted row and replica):
 
 .. list-table::
    :header-rows: 1
@@ -187,42 +203,60 @@ figures, from the ``.ci/run`` of commit 9509f4f (schematic with the extracted ro
      - 0.5 ns
      - 0.5 ns
    * - Latest input latch closing after clk
-     - 0.292 ns
-     - 0.468 ns
-     - 0.207 ns
-     - 0.371 ns
-     - 0.370 ns
+     - 0.322 ns
+     - 0.507 ns
+     - 0.227 ns
+     - 0.402 ns
+     - 0.404 ns
    * - Latch closing after an input at the setup time has reached the latch output
-     - 0.536 ns
-     - 0.542 ns
-     - 0.535 ns
-     - 0.546 ns
      - 0.537 ns
+     - 0.540 ns
+     - 0.531 ns
+     - 0.543 ns
+     - 0.540 ns
    * - Pin to latch output, latch open
-     - 0.224 ns
-     - 0.340 ns
-     - 0.160 ns
+     - 0.222 ns
+     - 0.344 ns
+     - 0.157 ns
      - 0.269 ns
-     - 0.293 ns
+     - 0.290 ns
    * - clk to the flag at half supply, a hit after a miss and a miss in every bit after a hit
-     - 2.228 ns
-     - 3.580 ns
-     - 1.621 ns
-     - 2.841 ns
-     - 2.894 ns
+     - 2.244 ns
+     - 3.637 ns
+     - 1.629 ns
+     - 2.854 ns
+     - 2.901 ns
    * - Latch edge margin (at least 300 ps): latches closed to the first pulse at half supply, and last pulse
        at half supply to the first latch output moving
-     - 515 / 780 ps
-     - 712 / 1,078 ps
-     - 422 / 649 ps
-     - 603 / 878 ps
-     - 682 / 1,039 ps
+     - 487 / 773 ps
+     - 676 / 1,049 ps
+     - 401 / 640 ps
+     - 574 / 860 ps
+     - 648 / 989 ps
+   * - Wrong flags in the masked searches (mask_errors, at most 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The latest closing is now the key and mask latch's: its input stage is a clocked NOR of key and mask, with three
+PMOS in series, and it closes about 30 ps later than the plain key latch did in the ``.ci/run`` of commit 9509f4f
+(0.292 ns at tt, 0.468 ns at ss). The rising margin is smaller by about as much at every corner.
+
+**Masked searches.** Four of latch_edges' eleven cycles are masked searches, on word 0's row and two rows that
+hold fixed words: the first search after the release, held from it with the low byte masked, a group filter that
+finds row 1 by its high byte alone; every bit masked, right after a plain search (every row matches); bit 0 alone
+compared, the mask changed from the search before (row 1, which differs in bit 0, misses and the others hold); and
+the high byte masked, with its inputs at the setup time and the complement of the previous mask standing until
+then. Every flag was right at every corner (the last row of the table). The key and the mask share each enable
+latch, so the margins above are the mask's as well.
 
 An input that changes at the hold time reaches the latch after its own pin-to-latch delay, so the hold margin at
-ss is that delay plus the 32 ps between the latest closing and 0.5 ns. The least latch edge margin is at the rising
+ss is that delay less the 7 ps by which the latest closing (0.507 ns) follows the 0.5 ns hold time: 0.337 ns. The least latch edge margin is at the rising
 edge at every corner: the pulses rise one delay cell after the clock, and the delay cell is quickest at ff. That
 delay cell also puts the flags later after clk than before this gate was added. In latch_edges the row's flag, on a
-kit inverter and 20 fF, moves at most 3.58 ns after clk (ss); a single-bit miss, which that bench does not run,
+kit inverter and 20 fF, moves at most 3.64 ns after clk (ss); a single-bit miss, which that bench does not run,
 is 0.04 to 0.09 ns slower than a miss in every bit on the extracted row (the model table in the testbench
 notes). The whole-macro bench checks every flag 9.5 ns after the rising edge.
 
@@ -379,14 +413,14 @@ as the sequencer's own do, after every pulse has fallen.
 
 Its self-checking bench (``python3 benches/run_logic.py bench``) runs it in Icarus with the kit cells' delays from
 the fast and the slow Liberty, written by OpenSTA with the SDC's output loads, around a behavioural array whose 16
-flags come from rtl/cam_model.sv with the typical parameters. It writes, searches and reads, enters and leaves
-retention with an operation held from the release, and raises pd at 14 moments of a write, a read and an idle cycle
+flags come from rtl/cam_model.sv with the typical parameters. It writes, searches plain and masked and reads, enters and leaves
+retention with an operation held from the release (a masked search among them), and raises pd at 14 moments of a write, a read and an idle cycle
 with the next write on the pins. It checks that no pulse or word select rises while ready is low or, unless the
 edge before pd launched it, while pd is high; that no pulse is high while an input latch is open; that the
 precharge starts at least 0.5 ns after the falling edge of clk; and that every word, flag and rdata is right. It
-reported no failure in the ``.ci/run`` of commit 9509f4f. The least precharge delay was 0.852 ns (fast Liberty) and 2.167 ns (slow), the
-least time from the latches closing to a pulse 0.364 ns and 0.866 ns, and from the pulses falling to a latch
-opening 0.498 ns and 1.189 ns. The reset test (``python3 benches/run_logic.py reset``) holds pd high from time zero
+reported no failure in the ``.ci/run`` of commit @CI@. The least precharge delay was 0.852 ns (fast Liberty) and 2.167 ns (slow), the
+least time from the latches closing to a pulse 0.352 ns and 0.845 ns, and from the pulses falling to a latch
+opening 0.498 ns and 1.207 ns. The reset test (``python3 benches/run_logic.py reset``) holds pd high from time zero
 and found no unknown output. The kit's stock OpenROAD flow (``python3 flow/run_flow.py``) places and routes it with
 the slow and fast Liberty corners in one run and a 5% derate. It routed with no violation, and its worst slack was
 0.534 ns at the slow corner and 0.339 ns at the fast one.

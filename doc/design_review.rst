@@ -420,3 +420,69 @@ recorded in the testbench notes (CI run of commit e879cc8) unless the row names 
        +1.49% at sf and +1.03% at ff, wake_ns +1.4% at ss, two runs stopped at ss on ``timestep too small``, one
        unfinished at fs after 62 CPU minutes), so both whole-macro decks keep the default. Not repaired in that
        respect: the settings that the plan counted on are not usable.
+
+Review of the sign-off-cost work
+--------------------------------
+
+The commit that landed the sign-off-cost work was rerun on a clean clone by the review, and a reader then compared
+the plan for the masked search, the macro bench and the cost with the landed netlists. The review numbers its
+findings on from 43. Results are from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result so far
+   * - 44
+     - CPU minutes belong to the machine, not to the benches: the same commit took 250.9 and 267.6 CPU minutes in
+       two CI runs here and 336 in the review's rerun on another machine of the same kind. A 2 ns tmax at the
+       default gear and reltol had been run at tt alone.
+     - Serious
+     - The 2 ns tmax on the macro, wake and latch_edges decks, each judged at every corner beside the default under
+       the rule of finding 47. The testbench notes count each bench's whole-macro cycles and timepoints beside its
+       CPU. ci:cpu_minutes stays in signoff/pending with the best total.
+     - The 2 ns tmax beside the default at every corner (testbench notes, Integration settings; ``signoff sim`` outside
+       CI on the circuit of commit 5bdc42b): every judged figure within its floor or 1% and every verdict the
+       same, so it is kept on all three decks. Timepoints fell by 11 to 14% on the macro bench, 14 to 16% on
+       wake and 10% on latch_edges; CPU by 3.6 to 6.0% on the macro bench and not measurably on wake. The
+       ``.ci/run`` of commit @CI@ took @CPU@ CPU minutes (@WALL@ of wall time on 8 cores), both configurations
+       SIGNOFF PASS; the macro's timepoints at tt were @TPMACRO@. Not met: the budget of 200 stays open in
+       signoff/pending (ci:cpu_minutes) with the best total, 250.9.
+   * - 45
+     - Only the first write was checked cell by cell, by the sign of q - qb at one settled moment, which cannot see
+       a weak write: the latch regenerates to full rail within a nanosecond of the word line's fall.
+     - Moderate
+     - The macro bench samples each written word's 16 storage-node splits at the 50% fall of its own word line; a
+       split on the wrong side or under half the supply fails, and the least over all 16 writes is the own row
+       write_split, at least 50% of the supply at every corner. The settled readback stays.
+     - write_split in the ``.ci/run`` of commit @CI@: @SPLITS@, so every write at every corner leaves
+       its cells near full rail at the fall of its word line. No planted fault aims at write_split: a fault
+       reruns its row at every corner, and on the macro bench that would cost about as much as the bench.
+   * - 46
+     - The plan's cost table left out what the next work adds: the mask's latches and gates in all 16 column
+       drivers, the latch_edges bench at five corners and the entry bench's write before pd.
+     - Moderate
+     - The testbench notes cost each of them by name. The masked searches share the latch_edges fixture and deck
+       (sequencer, column drivers, three extracted rows and the replica), so they add no deck and no whole-macro
+       cycle.
+     - The testbench notes give the mask's cost: 18 transistors a column, 288 in the macro, 6.4% of the
+       cam16x16 deck's transistors; run side by side at tt with the 0.5 ns tmax, the macro bench took 1,732 CPU s
+       against 1,633 before the mask (+6.1%) for 9,269 timepoints against 9,333, and its search power rose from
+       176.22 to 180.46 uW. latch_edges grew from 9 cycles and one row to 11 cycles and
+       three rows, @LECOST@. The entry bench's write before pd is costed there as before.
+   * - 47
+     - The rule that kept a setting only where every figure of its bench stayed within 1% at every corner could
+       not pass by construction: retention_ua sits near the noise floor except at 85 C, and timepoints move by
+       design.
+     - Moderate
+     - A setting is judged bench by bench on the figures that rows judge, at each row's own corners: within 1% of
+       the default or within an absolute floor (10 ps, 1 mV, 10 nA), whichever is larger, with every verdict the
+       same; counts are not compared.
+     - Applied to the 2 ns tmax (row 44): the judged figures are function, wake_first_write and write_split at
+       every corner and search_power at tt on the macro bench; wake, wake_errors and wake_separatrix at every
+       corner and retention_current at ff on the wake bench; latch_edge_margin and mask_errors at every corner on
+       latch_edges. The largest move was wake_ns, 0.07 ns (0.3%) at fs.

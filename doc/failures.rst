@@ -284,3 +284,16 @@ In the first latch_edges deck that benches/gen_row_benches.py wrote with the mas
 flag in cycle 1 and the check of word 0's flag in cycle 11 were both named flag11, because the name joined the
 cycle and the row with nothing between them. Found before the deck was committed. The names now carry the word
 (flag1_word1).
+
+Output loads left at the circuit before the mask
+------------------------------------------------
+
+The mask's enable latches put 2.1 um of gate a column on gclk, where the key latch had put 0.9 um, and two reset
+devices of 0.15 um a column on iso, but flow/cam_ctrl.sdc kept the loads of the drivers before the mask (0.074 pF
+on gclk, 0.098 pF on iso). Found while the testbench notes were brought up to date, by adding up the gate widths
+on each net of the column drivers. The transistor benches were not touched by it, since they simulate the real
+gates, but logic_bench's SDF and the stock flow timed gclk about 30 fF light. Cause: the loads are written by hand
+from the blocks' gate widths, and the change to sl_driver did not revisit them. Fix: 0.104 pF on gclk and 0.105 pF
+on iso, at the same 1.55 fF per um of gate and 12 fF of wire as the other lines. logic_bench still reported no
+failure; its least time from gclk closing the latches to a pulse went from 0.368 to 0.352 ns (fast Liberty) and from
+0.885 to 0.845 ns (slow), and the flow's worst slacks did not move (runs by hand before the commit).

@@ -8,7 +8,7 @@ lifted by a diode-connected footer, and it wakes to a correct search well within
 1.32 V over -20 to 85 C.
 
 ```
-              key[15:0]                              wdata[15:0]        rdata[15:0]
+         key[15:0] mask[15:0]                        wdata[15:0]        rdata[15:0]
                  |                                       |                  ^
           +------v--------+                      +-------v------------------+------+
           | sl_driver x16 | SL/SLB               | bl_precharge, write_driver,     |
@@ -120,21 +120,30 @@ the same drawn row. The drawn array, the column periphery and ml_strobe are not 
 | search_en, write_en, read_en | in | 1 each | Operation for the cycle. Write wins over read, read over search |
 | addr | in | 4 | Word for write and read |
 | key | in | 16 | Search key |
+| mask | in | 16 | High leaves that bit out of the search (both search lines of its column stay low, so every word matches there). Latched with the key, with its setup and hold. All low gives the plain binary search |
 | wdata | in | 16 | Write data |
 | match | out | 16 | High where the word equals the key. Each flag changes at most once in a search, at the replica strobe, and is valid 4 ns after the rising edge of a search, held until the next search. Low in retention and until the first search after wake-up |
 | rdata | out | 16 | Word read, valid 2 ns after the falling edge of a read, held until the next read. Low in retention and until the first read after wake-up |
 | ready | out | 1 | Rises at the falling edge where the release of pd is sampled. Falls at once when pd rises |
 | vdd, vss | supply | | 1.08 to 1.32 V |
 
-Every input is captured in a latch that closes just after the rising edge and opens again after the delayed
-falling edge, once every pulse has ended: set up 0.5 ns before the rising edge and held 0.5 ns after it, at every
-corner (doc/datasheet.rst gives the margins behind these times). ready is a handshake: an operation may be held
+Every input, mask included, is captured in a latch that closes just after the rising edge and opens again after
+the delayed falling edge, once every pulse has ended: set up 0.5 ns before the rising edge and held 0.5 ns after
+it, at every corner (doc/datasheet.rst gives the margins behind these times). ready is a handshake: an operation may be held
 from the release of pd, it is ignored while ready is low, and it is taken at the first rising edge with ready
 high. pd may rise at any moment; a pd edge ends the pulses of the cycle but never starts one. `make pd-sweep`
 (outside CI, run on commit e2f4457, schematic with extracted rows) raises pd at six moments of an idle cycle, a write and a read at tt and ss: no word changed at any of
 the 36 points but the word being written in its own high phase. At one point, ss with pd 1 ns into a write, a wr
 pulse that the rising edge had already launched reached the array 0.15 ns after pd at the pin and wrote nothing;
 the sweep's pulse row counts it, and signoff/pending lists it (doc/benches.rst, Power-down at any moment).
+
+A masked search is a group filter. With key 0x5A00 and mask 0x00FF only the high byte is compared, so every stored
+address from 0x5A00 to 0x5AFF raises its flag, a device prefix of 256 addresses; with mask 0x0003 a key of 0x1234
+finds the four addresses 0x1234 to 0x1237. The mask may change from one search to the next. The latch_edges bench
+(schematic with extracted rows) runs four masked searches at every corner: the first search after a wake-up with
+the low byte masked, every bit masked right after a plain search, the mask changed between two searches with one
+bit compared on a miss, and one with its inputs at the setup time. mask_errors was 0 at every corner in the
+`.ci/run` of commit @CI@. The whole-macro benches search with the mask low, as the specification asks.
 
 ## Building and checking
 
