@@ -297,3 +297,23 @@ from the blocks' gate widths, and the change to sl_driver did not revisit them. 
 on iso, at the same 1.55 fF per um of gate and 12 fF of wire as the other lines. logic_bench still reported no
 failure; its least time from gclk closing the latches to a pulse went from 0.368 to 0.352 ns (fast Liberty) and from
 0.885 to 0.845 ns (slow), and the flow's worst slacks did not move (runs by hand before the commit).
+
+Retention that the default gmin held away from its operating point
+------------------------------------------------------------------
+
+The first ``.ci/run`` with the mask's latches and their reset devices (commit 439a7ab) ended SIGNOFF FAIL on
+cam16x16: the entry bench at fs stopped at 55 us of retention with ngspice's ``timestep too small`` (a step of
+2.5e-17 s, trouble reported on a host buffer's internal node), so bias_startup and entry_retained gave no value
+there. Rerun by hand with every enable latch node of column 0 saved, nothing in the circuit moved at that moment:
+vvdd was falling through 0.09 V as the header stayed off, every enable was held at vss by its reset device, and the
+step before was 16 us long. The same run also showed a figure that the missing value had hidden: at ss (-20 C),
+vvss ended the 8 ms at 0.142 V against its operating point of 0.310 V, a settle error of 54% against the 10%
+allowed, where the ``.ci/run`` of commit 9509f4f, before the mask, had 0.049%. At -20 C and ss the retention
+currents are a few picoamperes a device, near the 1e-12 S of ngspice's default gmin across each junction, which
+adds a current of the same size as the real ones. Cause, as far as these runs show: the entry deck ran retention
+at the default gmin, whose conductance is of the order of the real leakage when cold; with the mask's devices in
+the deck the cold retention state moved and the solver stalled at fs, where before the mask neither happened.
+Fix: the entry deck runs at gmin 1e-13, as latch_edges does. By hand (``signoff sim`` of the entry bench at
+every corner, schematic with extracted rows), every corner then finished, settle error 0.049% at ss and at most
+0.0012% elsewhere, entry_retained 0 everywhere; at ss, gmin 1e-14 gave the same
+vvss to 0.01 mV (settle error 0.049%), so the figure no longer rests on gmin.
