@@ -80,7 +80,9 @@ Benches
        the write of word 7 (every bit of its stored value inverted) on the pins from 1 ns after the next rising
        edge, and pd raised 5 ns after the write's falling edge, in the middle of the low phase. The clock stops
        at the end of the next high phase and the run lasts 8 ms. The operating point, with pd high and the
-       clock low, is the retention state that vvss must return to.
+       clock low, is the retention state that vvss must return to. gmin is 1e-13, a tenth of ngspice's
+       default, because the default's conductance is of the order of the cold retention currents (see the
+       design failures).
      - entry_retained's errors: changed_words (words off the pattern held before pd rose, word 5 new, the
        replica as a seventeenth word) plus pulses (rises of any word line, wr or srch through half the supply
        after pd rose at the pin); settle_error_pct (vvss at the end against that operating point),
@@ -318,7 +320,7 @@ pins, checks every word after a release, and rewrites any word that a cut write 
 srch, wr, sae or word select rises while ready is low, or while pd is high unless the clock edge before pd launched
 it, that no output leaves its retention level while pd is high and ready low, that no pulse is high while stretch
 or gclk is low (an input latch open), that pre_b falls at least 0.5 ns after clk falls, and that flags and rdata
-are right. In the ``.ci/run`` of commit @CI@ (sequencer netlist with the kit cells' Liberty delays, no
+are right. In the ``.ci/run`` of commit f137cdf (sequencer netlist with the kit cells' Liberty delays, no
 transistors) it reported no failure, the masked searches included. The mask adds no cell to the sequencer, but
 its latches add 1.2 um of gate a column to gclk and 0.3 um to iso, so the SDC's loads on them went from 0.074 to
 0.104 pF and from 0.098 to 0.105 pF (see the design failures); the gclk figures moved by up to 0.05 ns, the others
@@ -327,7 +329,7 @@ not at all. It printed (the ``.ci/run`` of commit 9509f4f, before the mask, in b
 .. list-table::
    :header-rows: 1
 
-   * - logic_bench, ``.ci/run`` of commit @CI@
+   * - logic_bench, ``.ci/run`` of commit f137cdf
      - Fast Liberty
      - Slow Liberty
    * - Least delay from clk falling to pre_b falling
@@ -368,7 +370,7 @@ latch-reset buffer (see the design failures). With it, the run of 2026-12-24 rep
 violation and a worst slack of 0.609 ns at the slow corner and 0.256 ns at the fast one, both hold. With the pulse
 gate and gclk of this circuit, the ``.ci/run`` of commit 9509f4f reported no violation and a worst slack of
 0.534 ns (slow) and 0.339 ns (fast), both hold, in about 50 s. With the mask's latches on gclk and iso in the
-SDC's loads, the ``.ci/run`` of commit @CI@ reported the same: no violation, and 0.534 and 0.339 ns. The SDC keeps the inputs 1 ns after the rising
+SDC's loads, the ``.ci/run`` of commit f137cdf reported the same: no violation, and 0.534 and 0.339 ns. The SDC keeps the inputs 1 ns after the rising
 edge, as the benches' host drives them; the datasheet's 0.5 ns hold and setup times come from latch_edges on
 transistors, which the flow does not time.
 
@@ -775,8 +777,142 @@ Run time
 --------
 
 CI must stay within 200 CPU minutes, user and system time of every child of ``.ci/run`` counted, so that a 2-core
-machine finishes it within its 120-minute limit. The ``.ci/run`` of commit 9509f4f on a fresh clone, with an empty
-HOME and a read-only copy of the shared documents beside it, ran under GNU time on 8 cores (2026-12-25). It exited 0
+machine finishes it within its 120-minute limit. The ``.ci/run`` of commit f137cdf, with the mask and the 2 ns step
+limit, on a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, ran under GNU time
+on 8 cores (2026-12-25). It exited 0 with both configurations at SIGNOFF PASS in 48 minutes 31 s of wall time, and
+took 18,040 s of user and 139 s of system time: 303.0 CPU minutes. The budget is not met, and signoff/pending
+holds the miss (row ci:cpu_minutes) with the best total so far, 250.9 minutes (commit e879cc8). The run before it,
+of commit 439a7ab, ended SIGNOFF FAIL on cam16x16 because the entry bench stopped at fs (see the design failures);
+with that one run short it took 327.4 CPU minutes in 51 minutes 28 s, every other figure the same.
+
+CPU minutes belong to the machine, and it ran slower for this run than for the earlier ones: the benches whose decks
+the mask did not touch took more CPU than in the ``.ci/run`` of commit 9509f4f, hold_snm 1.17 times as much (28.5
+against 24.3 minutes) and read_snm 1.21 times (3.0 against 2.5), and in the failed run of commit 439a7ab on the same
+machine they took 30.3 and 3.1. So the totals of runs on different days do not compare closely; the counts do. The
+whole-macro benches, with their cycles and the timepoints that each run accepted (from the runs' own logs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Whole-macro cycles a run
+     - Timepoints a run, commit f137cdf (tt, ss, ff, sf, fs)
+     - Timepoints at tt, commit 9509f4f
+     - CPU a run, commit f137cdf
+   * - macro
+     - 65 (1,304 ns)
+     - 8,115, 8,141, 8,146, 8,164, 7,878
+     - 9,333
+     - 1,517 to 1,659 s
+   * - wake
+     - 21 (424 ns)
+     - 2,283, 2,249, 2,291, 2,289, 2,230
+     - 2,672
+     - 437 to 518 s
+   * - entry
+     - 2.6, then retention to 8 ms
+     - 725, 719, 731, 726, 720
+     - 726
+     - 108 to 136 s
+
+latch_edges holds three rows, not the macro: 11 cycles (240 ns), 1,975 timepoints at tt (counted in a run by hand
+with ngspice's ``acct`` option, see Integration settings). The pd sweep outside CI runs 5 cycles (102 ns) with 520
+to 606 timepoints.
+
+CPU by bench, from the run of commit f137cdf, beside the run of commit 9509f4f before the mask. A sampler outside
+the run read every process on the machine, on which nothing else ran, from /proc ten times a second and kept each
+one's last user and system time, and each process is counted under the bench whose run folder it worked in (the
+hold_snm and model runners, which work in the clone's root, by their command line). The sampler misses at most
+0.1 s of each process, and the GNU time total above is the figure that counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 20 20 20
+
+   * - Bench (configuration)
+     - Runs
+     - CPU a run, commit f137cdf
+     - CPU in all, commit f137cdf
+     - CPU in all, commit 9509f4f
+   * - macro (cam16x16)
+     - 5
+     - 1,517 to 1,659 s
+     - 131.0 min
+     - 128.8 min
+   * - wake (cam16x16)
+     - 5
+     - 437 to 518 s
+     - 38.8 min
+     - 36.1 min
+   * - hold_snm (cam16x16)
+     - 400
+     - 4.3 s on average
+     - 28.5 min
+     - 24.3 min
+   * - strobe (cam_row), with the mask's column drivers
+     - 100
+     - 13 to 21 s
+     - 26.3 min
+     - 20.2 min
+   * - latch_edges (cam16x16), three rows and the masked searches
+     - 5
+     - 137 to 154 s
+     - 12.0 min
+     - 5.2 min (one row, 9 cycles)
+   * - fault mask_left_out_of_slb (latch_edges at five corners), new
+     - 5
+     - 130 to 155 s
+     - 11.7 min
+     -
+   * - model (cam16x16)
+     - 5
+     - three ngspice runs a corner, 18 to 79 s each
+     - 10.3 min
+     - 7.3 min
+   * - entry (cam16x16)
+     - 5
+     - 108 to 136 s
+     - 10.2 min
+     - 9.4 min
+   * - row_search (both configurations)
+     - 20
+     - 29 to 35 s
+     - 10.6 min
+     - 8.6 min
+   * - faults strobe_without_replica and fault_circuit_model (flag_glitch at five corners each), fault_logic,
+       pulse_gate_on_wake (logic_bench each), layout_missing_contact
+     - 10 ngspice runs, two logic benches and an LVS
+     -
+     - 9.5 min
+     - 6.3 min
+   * - flag_glitch (cam16x16)
+     - 5
+     - 59 to 68 s
+     - 5.4 min
+     - 3.7 min
+   * - read_snm (cam16x16)
+     - 200
+     - 0.9 s on average
+     - 3.0 min
+     - 2.5 min
+   * - flow, logic_bench and logic_reset, layout_rules, DRC, LVS, extraction, the sign-off tool itself, the
+       Python tests and the venv
+     - 1 each
+     -
+     - about 2 min, and about 5 in processes that worked outside the clone (the flow's openroad, Icarus, KLayout)
+     - about 3 min
+   * - Total (sampler)
+     -
+     -
+     - 299.7 min in the clone, 4.8 outside it
+     - 255.4 min
+
+The mask's own cost in CI is its fault (11.7 minutes) and the latch_edges bench's growth (about 7), beside its
+devices in every deck that holds the column drivers (see Cost of the mask). What holds the total up is still the
+two whole-macro benches, 169.8 of the 303.0 minutes.
+
+Before the mask, the ``.ci/run`` of commit 9509f4f on a fresh clone, with an empty HOME and a read-only copy of
+the shared documents beside it, ran under GNU time on 8 cores (2026-12-25). It exited 0
 with both configurations at SIGNOFF PASS in 34 minutes 18 s of wall time, and took 15,243 s of user and 134 s of
 system time: 256.3 CPU minutes. The budget is not met: the total is 56 minutes over it, and a 2-core machine would
 need at least 128 minutes. signoff/pending holds the miss (row ci:cpu_minutes). The run before it, of commit
@@ -788,8 +924,7 @@ both configurations at SIGNOFF PASS and every figure the same in 35 minutes 7 s,
 132 s of system time: 261.6 CPU minutes (macro 130.3, wake 37.1, latch_edges 6.1 by the sampler). The table below
 is of the run of commit 9509f4f.
 
-CPU by bench, from the run of commit 9509f4f, beside the run of commit e879cc8 before the power-down and
-latch-edge work. A sampler outside the run read every process on the machine, on which nothing else ran, from
+Its CPU by bench, beside the run of commit e879cc8 before the power-down and latch-edge work. A sampler outside the run read every process on the machine, on which nothing else ran, from
 /proc ten times a second and kept each one's last user and system time, and each process is counted under the
 bench whose run folder it worked in (the hold_snm and model runners, which work in the clone's root, by their
 command line). The sampler misses at most 0.1 s of each process, and the GNU time total above is the figure that
@@ -932,7 +1067,7 @@ low, and the masked searches run on latch_edges. Its devices enter every deck th
 sl_driver grew from 26 to 44 transistors (two enable latches with clocked NOR inputs, and their reset devices, in
 place of one key latch), 288 more in the macro: the cam16x16 schematic went from 4,524 to 4,812 transistors (+6.4%),
 beside the sequencer's 61 kit cells. The macro bench at tt on the circuit before the mask (commit 9509f4f) and on
-this one (commit 5bdc42b), both at the 0.5 ns tmax, ``signoff sim`` side by side on an otherwise idle machine
+this one (commit 5bdc42b), both at the 0.5 ns tmax, ``signoff sim`` side by side with at most two other runs on the 8 cores
 (2026-12-25, extracted rows):
 
 .. list-table::
@@ -958,7 +1093,9 @@ The CPU grows with the devices, as the review of the sign-off cost estimated (6 
 The search power grows with the enable latches. gclk now drives 3.7 um of gate a column where it drove 2.5 um,
 about 30 fF more in all, about 2 uW at 1.2 V and 50 MHz (an estimate from the gate widths); the rest is taken to be
 the latches' own clocked nodes, which were not measured apart. The 2 ns tmax (below) takes back about the same
-share on the macro bench. latch_edges grew from 9 cycles with one extracted row to 11 cycles with three: @LECOST@.
+share on the macro bench. latch_edges grew from 9 cycles with one extracted row to 11 cycles with three: in the
+``.ci/run`` of commit f137cdf its five runs took 12.0 CPU minutes (137 to 154 s a run), against 5.2 minutes (59 to 66 s a run) in that of
+commit 9509f4f, when the machine ran faster (see Run time).
 
 Integration settings
 ~~~~~~~~~~~~~~~~~~~~
@@ -1191,6 +1328,14 @@ delay (359 against 342 ps), the thinnest catch. In the CI run of commit e879cc8 
 check took 151 s of wall time: strobe_without_replica was caught by flag_glitches with 1 to 5 glitches a corner (5
 at sf), fault_circuit_model with 1 at every corner, and fault_logic by logic_bench with 306 failures; in the cam_row
 configuration layout_missing_contact failed LVS.
+
+The mask's fault, mask_left_out_of_slb (tests/faults/mask_left_out_of_slb.patch), builds the SLB half of every
+column driver without the mask: its enable latch takes the key alone, so a masked column still raises SLB where
+the key bit is low. It is aimed at mask_errors, so it reruns latch_edges at every corner. In the ``.ci/run`` of
+commit 439a7ab it was caught with 5 wrong flags at every corner. At tt they were the three rows of the search
+with every bit masked, row 1 in the first search after wake-up (low byte masked, which should find row 1 by its
+high byte) and one row in the search with bit 0 alone compared, each a flag low where the row should match. Its five runs took 11.5 CPU
+minutes there. A run of the patched copy at ff by hand, before the commit, gave the same 5.
 
 Earlier CI runs
 ~~~~~~~~~~~~~~~

@@ -11,7 +11,7 @@ every cell keeps its bit. It runs from 1.08 to 1.32 V over -20 to 85 C at up to 
 Every figure below names the run that made it and the view it comes from: the real-number model, the schematic
 (hand-written transistor netlists and the sequencer on kit cells, with estimated wire loads), or the extracted
 layout of the drawn word row. Unless a figure says otherwise, transistor and model figures come from the ``.ci/run`` of
-commit 9509f4f on a fresh clone (2026-12-25), which ran ``signoff run`` on both configurations. The word row, the replica
+commit f137cdf on a fresh clone (2026-12-25), which ran ``signoff run`` on both configurations. The word row, the replica
 row included, is simulated from its extracted netlist in every bench that holds it.
 
 Ports
@@ -139,34 +139,34 @@ extracted, at both temperature ends of every corner.
      - 1.08 V, 85 C
    * - Search-line edge to flag, single-bit miss, at -20 / 85 C (extracted row)
      - 1.095 / 1.115 ns
-     - 1.953 / 1.890 ns
-     - 0.708 / 0.747 ns
-     - 1.518 / 1.461 ns
-     - 1.421 / 1.404 ns
+     - 1.954 / 1.893 ns
+     - 0.709 / 0.748 ns
+     - 1.519 / 1.462 ns
+     - 1.422 / 1.405 ns
    * - Search-line edge to strobe, at -20 / 85 C (extracted row)
-     - 0.762 / 0.768 ns
-     - 1.374 / 1.310 ns
-     - 0.494 / 0.516 ns
-     - 1.058 / 1.000 ns
-     - 1.003 / 0.984 ns
+     - 0.763 / 0.769 ns
+     - 1.376 / 1.313 ns
+     - 0.495 / 0.517 ns
+     - 1.059 / 1.002 ns
+     - 1.004 / 0.986 ns
    * - Search-line edge to flag, single-bit miss, at the corner's temperature (model)
-     - 1.059 ns
-     - 1.875 ns
-     - 0.714 ns
-     - 1.432 ns
-     - 1.360 ns
+     - 1.060 ns
+     - 1.878 ns
+     - 0.715 ns
+     - 1.435 ns
+     - 1.362 ns
    * - Release of pd to the first correct search (schematic, extracted rows)
-     - 21.42 ns
-     - 22.82 ns
+     - 21.43 ns
+     - 22.83 ns
      - 20.79 ns
      - 22.06 ns
-     - 22.01 ns
+     - 22.09 ns
    * - vvdd droop at the search-line edge, worse of -20 / 85 C (extracted row)
-     - 44.6 mV
-     - 39.8 mV
-     - 48.1 mV
-     - 39.4 mV
-     - 39.0 mV
+     - 43.8 mV
+     - 39.2 mV
+     - 47.2 mV
+     - 38.8 mV
+     - 38.5 mV
 
 The specification allows 3.0 ns of search delay and 40 ns of wake-up. The whole-macro bench (macro) checks every
 flag 9.5 and 19.5 ns after the rising edge of each search, and every rdata bit 4.0 and 9.5 ns after the falling
@@ -178,7 +178,7 @@ edge of clk to 0.5 ns after it, at every corner, both times taken at half supply
 bench drives the next inputs exactly 0.5 ns after each rising edge, as the complement of the current ones (mask
 included), and two operations' inputs exactly 0.5 ns before their rising edge, and checks the written row's cells
 and three rows' flags after each. Four of its eleven cycles are masked searches (see below). Its figures, from the
-``.ci/run`` of commit @CI@ (schematic with the extracted row and replica):
+``.ci/run`` of commit f137cdf (schematic with the extracted row and replica):
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ notes). The whole-macro bench checks every flag 9.5 ns after the rising edge.
    farthest from the sense. ``signoff sim signoff/cam16x16.toml flag_glitch --corner tt`` (extracted rows), plotted
    by plots/search_waves.py.
 
-The real-number model (rtl/cam_model.sv) reproduces the transistors' single-bit-miss delay within 3.1% to 5.6% at
+The real-number model (rtl/cam_model.sv) reproduces the transistors' single-bit-miss delay within 3.0% to 5.5% at
 the five corners, against 15% allowed. Its delay is flat from one mismatching bit on, because the strobe sets it,
 and the transistors' is flat from two bits on.
 
@@ -312,8 +312,8 @@ corner, and the pd sweep raises it at six moments of a write, a read and an idle
        1 ns (tt) or 5 ns (ss) into the high phase on
      - none, but at ss with pd 1 ns into the high phase the launched pulse above
 
-The entry figures are from the ``.ci/run`` of commit 9509f4f and the sweep's from ``make pd-sweep`` on commit
-e2f4457, whose circuit is the same (2026-12-25), both on the schematic with extracted rows; the testbench notes
+The entry figures are from the ``.ci/run`` of commit f137cdf (with the mask's latches) and the sweep's from ``make
+pd-sweep`` on commit e2f4457, before the mask (2026-12-25), both on the schematic with extracted rows; the testbench notes
 give every point.
 
 .. list-table::
@@ -324,11 +324,11 @@ give every point.
      - Where
      - From
    * - Supply current in retention, clock running
-     - 1.027 uA (limit 1.5 uA)
+     - 1.029 uA (limit 1.5 uA)
      - ff, 1.32 V, 85 C
      - wake bench, schematic with extracted rows
    * - Same, at the other corners
-     - 0.130 uA (fs), 0.019 uA (tt), 0.005 uA (sf), under 0.001 uA (ss)
+     - 0.130 uA (fs), 0.021 uA (tt), 0.005 uA (sf), 0.002 uA (ss)
      - the corner's own temperature
      - wake bench
    * - vvss in retention, 40 mismatch samples at every corner and temperature end
@@ -340,7 +340,7 @@ give every point.
      - ff to ss
      - wake bench
    * - Least distance of a storage-node pair from the separatrix during wake-up
-     - 528.5 mV
+     - 528.4 mV
      - sf
      - wake bench
 
@@ -378,17 +378,24 @@ Margins
      - read_snm, schematic
    * - Strobe margin: strobe less the row's own sense crossing, single-bit miss on bit 15, mean less 3 sigma of
        20 samples at each corner
-     - 163.4 ps (own limit 55 ps); 221 ps at tt, 360 at ss, 244 at sf, 290 at fs
+     - 146.8 ps (own limit 55 ps); 183 ps at tt, 251 at ss, 165 at sf, 232 at fs
      - ff
      - strobe, one search from a stored state, extracted rows (cam_row configuration)
    * - Matching matchline above the sense trip point at the strobe, and single-bit-miss matchline below it
-     - 465 to 529 mV, and 258 to 325 mV
+     - 465 to 529 mV, and 261 to 326 mV
      - sf is the least of both
      - model
    * - Flag crossings where a flag must hold, in every order of match and miss and after iso
      - 0
      - every corner
      - flag_glitch, extracted row
+
+The strobe margin's mean did not move with the mask (266.1 ps before and 267.2 ps after it at ff, ``signoff sim``
+of the strobe bench on commits 9509f4f and 5bdc42b side by side, extracted rows), but its mean less 3 sigma went
+from 163.4 to 146.8 ps at ff and by 38 to 109 ps at the other corners: the 20 mismatch samples are not the same
+draw once the mask's devices are in the deck (the sigma of the strobe time went from 14.3 to 10.9 ps at ff, and
+that of the row's sense crossing from 11.1 to 12.4 ps). Twenty samples fix a sigma to about 16%. The means at the
+other corners were not compared, so the drop there is not shown to be of the draw alone.
 
 .. figure:: butterflies.png
 
@@ -399,8 +406,9 @@ Margins
 Power
 -----
 
-Searches at 1.2 V and 50 MHz draw 176 uW at tt (the macro bench's 32 search cycles, schematic with extracted rows),
-against 300 uW allowed. The retention current is given above.
+Searches at 1.2 V and 50 MHz draw 180.5 uW at tt (the macro bench's 32 search cycles, mask low, schematic with
+extracted rows, ``.ci/run`` of commit f137cdf), against 300 uW allowed. The mask's enable latches added about 4 uW
+(176.2 uW before them, run side by side at tt). The retention current is given above.
 
 Sequencer
 ---------
@@ -418,7 +426,7 @@ retention with an operation held from the release (a masked search among them), 
 with the next write on the pins. It checks that no pulse or word select rises while ready is low or, unless the
 edge before pd launched it, while pd is high; that no pulse is high while an input latch is open; that the
 precharge starts at least 0.5 ns after the falling edge of clk; and that every word, flag and rdata is right. It
-reported no failure in the ``.ci/run`` of commit @CI@. The least precharge delay was 0.852 ns (fast Liberty) and 2.167 ns (slow), the
+reported no failure in the ``.ci/run`` of commit f137cdf. The least precharge delay was 0.852 ns (fast Liberty) and 2.167 ns (slow), the
 least time from the latches closing to a pulse 0.352 ns and 0.845 ns, and from the pulses falling to a latch
 opening 0.498 ns and 1.207 ns. The reset test (``python3 benches/run_logic.py reset``) holds pd high from time zero
 and found no unknown output. The kit's stock OpenROAD flow (``python3 flow/run_flow.py``) places and routes it with

@@ -438,8 +438,8 @@ findings on from 43. Results are from the runs named in each row.
      - Fix
      - Test or run, and result so far
    * - 44
-     - CPU minutes belong to the machine, not to the benches: the same commit took 250.9 and 267.6 CPU minutes in
-       two CI runs here and 336 in the review's rerun on another machine of the same kind. A 2 ns tmax at the
+     - CPU minutes belong to the machine, not to the benches: the same decks took 250.9 and 267.6 CPU minutes in
+       two of the project's CI runs and 336 in the review's rerun on another machine of the same kind. A 2 ns tmax at the
        default gear and reltol had been run at tt alone.
      - Serious
      - The 2 ns tmax on the macro, wake and latch_edges decks, each judged at every corner beside the default under
@@ -449,9 +449,11 @@ findings on from 43. Results are from the runs named in each row.
        CI on the circuit of commit 5bdc42b): every judged figure within its floor or 1% and every verdict the
        same, so it is kept on all three decks. Timepoints fell by 11 to 14% on the macro bench, 14 to 16% on
        wake and 10% on latch_edges; CPU by 3.6 to 6.0% on the macro bench and not measurably on wake. The
-       ``.ci/run`` of commit @CI@ took @CPU@ CPU minutes (@WALL@ of wall time on 8 cores), both configurations
-       SIGNOFF PASS; the macro's timepoints at tt were @TPMACRO@. Not met: the budget of 200 stays open in
-       signoff/pending (ci:cpu_minutes) with the best total, 250.9.
+       ``.ci/run`` of commit f137cdf took 303.0 CPU minutes (48 minutes 31 s of wall time on 8 cores), both
+       configurations SIGNOFF PASS, on a day when the benches that the mask did not touch took 1.17 to 1.21 times
+       their CPU of the run of commit 9509f4f; the macro's timepoints at tt were 8,115, against 9,269 at 0.5 ns on
+       the same circuit. Not met: the budget of 200 stays open in signoff/pending (ci:cpu_minutes) with the best
+       total, 250.9.
    * - 45
      - Only the first write was checked cell by cell, by the sign of q - qb at one settled moment, which cannot see
        a weak write: the latch regenerates to full rail within a nanosecond of the word line's fall.
@@ -459,8 +461,9 @@ findings on from 43. Results are from the runs named in each row.
      - The macro bench samples each written word's 16 storage-node splits at the 50% fall of its own word line; a
        split on the wrong side or under half the supply fails, and the least over all 16 writes is the own row
        write_split, at least 50% of the supply at every corner. The settled readback stays.
-     - write_split in the ``.ci/run`` of commit @CI@: @SPLITS@, so every write at every corner leaves
-       its cells near full rail at the fall of its word line. No planted fault aims at write_split: a fault
+     - write_split in the ``.ci/run`` of commit f137cdf: 99.251, 99.336, 99.228, 99.408 and 99.141% at tt, ss,
+       ff, sf and fs, so every write at every corner leaves its cells near full rail at the fall of its word
+       line. No planted fault aims at write_split: a fault
        reruns its row at every corner, and on the macro bench that would cost about as much as the bench.
    * - 46
      - The plan's cost table left out what the next work adds: the mask's latches and gates in all 16 column
@@ -472,8 +475,10 @@ findings on from 43. Results are from the runs named in each row.
      - The testbench notes give the mask's cost: 18 transistors a column, 288 in the macro, 6.4% of the
        cam16x16 deck's transistors; run side by side at tt with the 0.5 ns tmax, the macro bench took 1,732 CPU s
        against 1,633 before the mask (+6.1%) for 9,269 timepoints against 9,333, and its search power rose from
-       176.22 to 180.46 uW. latch_edges grew from 9 cycles and one row to 11 cycles and
-       three rows, @LECOST@. The entry bench's write before pd is costed there as before.
+       176.22 to 180.46 uW. latch_edges grew from 9 cycles and one row to 11 cycles and three rows; in the
+       ``.ci/run`` of commit f137cdf its five runs took 12.0 CPU minutes (137 to 154 s a run), against 5.2 in that
+       of commit 9509f4f, and the mask's planted fault 11.7 more. The entry bench's write before pd is costed
+       there as before.
    * - 47
      - The rule that kept a setting only where every figure of its bench stayed within 1% at every corner could
        not pass by construction: retention_ua sits near the noise floor except at 85 C, and timepoints move by

@@ -34,9 +34,9 @@ lifted by a diode-connected footer, and it wakes to a correct search well within
 Only `signoff run` on each configuration in signoff/ signs the design off, and only its last line SIGNOFF PASS
 means signed off. While signoff/pending lists a row, the verdict is at best SIGNOFF OPEN.
 
-All figures below come from the two `signoff run`s inside one `.ci/run` on a fresh clone of commit 9509f4f
+All figures below come from the two `signoff run`s inside one `.ci/run` on a fresh clone of commit f137cdf
 (2026-12-25). signoff/cam_row.toml ended SIGNOFF PASS and signoff/cam16x16.toml SIGNOFF PASS. signoff/pending holds
-two rows of the project's own: that run took 256.3 CPU minutes, over CI's budget of 200 (see below), and one of
+two rows of the project's own: that run took 303.0 CPU minutes, over CI's budget of 200 (see below), and one of
 the 36 points of the pd sweep outside CI missed its pulse row (see Using the macro). The word row
 is drawn: every bench that holds cam_row, the replica row included, simulates its extracted netlist (capacitance
 only), and the rows marked "extracted row" below come from those benches. The other blocks are
@@ -49,18 +49,18 @@ and from the stock OpenROAD flow.
 |---|---|---|---|---|
 | function_tt | no wrong flag or bit, typical | 0 | tt | schematic, extracted rows |
 | function | no wrong flag or bit, every corner | 0 | all five corners | schematic, extracted rows |
-| search_delay | at most 3.0 ns, extracted row, worst corner | 1.950 ns | ss, -20 C | extracted row (cam_row configuration; 1.953 ns in the macro configuration) |
-| search_delay_stretch | at most 2.0 ns (stretch) | 1.950 ns | ss, -20 C | extracted row |
+| search_delay | at most 3.0 ns, extracted row, worst corner | 1.9529 ns | ss, -20 C | extracted row (cam_row configuration; 1.9545 ns in the macro configuration) |
+| search_delay_stretch | at most 2.0 ns (stretch) | 1.9529 ns | ss, -20 C | extracted row |
 | hold_snm | at least 90 mV, worst of 40 samples at the retention bias | 245.0 mV | sf, 85 C | schematic |
 | hold_snm_worst256 | at least 70 mV, mean less 3 sigma of 40 samples (stretch) | 245.2 mV | sf, 85 C | schematic |
 | read_snm | at least 80 mV, worst of 40 samples at 1.08 V | 149.0 mV | ff | schematic |
-| retention_current | at most 1.5 uA, ff and 85 C | 1.027 uA | ff | schematic, extracted rows |
+| retention_current | at most 1.5 uA, ff and 85 C | 1.029 uA | ff | schematic, extracted rows |
 | wake | at most 40 ns from release to the first correct search | 22.8 ns | ss | schematic, extracted rows |
 | wake_errors | no wrong flag or bit after wake-up | 0 | all five corners | schematic, extracted rows |
-| wake_separatrix | at least 0 mV from the separatrix | 528.5 mV | sf | schematic, extracted rows |
-| search_power | at most 300 uW at 1.2 V and 50 MHz | 176.2 uW | tt | schematic, extracted rows |
+| wake_separatrix | at least 0 mV from the separatrix | 528.4 mV | sf | schematic, extracted rows |
+| search_power | at most 300 uW at 1.2 V and 50 MHz | 180.5 uW | tt | schematic, extracted rows |
 | bias_startup | vvss within 10 % of its operating point after entry | 0.049 % | ss | schematic, extracted rows |
-| model_agreement | model delay within 15 % of the transistors | 5.6 % | sf | model against the extracted row |
+| model_agreement | model delay within 15 % of the transistors | 5.5 % | sf | model against the extracted row |
 | logic_bench | no failure in the sequencer bench | 0 | fast and slow Liberty | sequencer RTL with kit-cell delays, model flags |
 | logic_reset | no unknown output after reset | 0 | slow Liberty | sequencer RTL in Icarus |
 | flow_violations | no routing or DRC violation | 0 | stock OpenROAD flow | routed sequencer |
@@ -68,22 +68,25 @@ and from the stock OpenROAD flow.
 | flow_slack_fast | no negative slack, fast corner | 0.339 ns (hold) | fast Liberty, 5 % derate | routed sequencer |
 | wake_first_write (own) | a write held from the release as the first operation leaves every cell right | 0 errors | all five corners | macro bench, schematic, extracted rows |
 | entry_retained (own) | pd raised in the low phase after a write, the next write on the pins: no word changed, no word line, wr or srch pulse after pd | 0 errors | all five corners | schematic, extracted rows |
-| latch_edge_margin (own) | at least 300 ps from a latch closing to the next pulse, and from a pulse ending to the next inputs, given at the hold time, moving a latch output | 421.7 ps | ff (514.8 tt, 712.4 ss, 602.9 sf, 681.6 fs) | schematic, extracted row and replica |
+| write_split (own) | every written cell at least half the supply towards its new value at the 50% fall of its own word line, least over the macro bench's 16 writes | 99.14 % | fs (99.25 tt, 99.34 ss, 99.23 ff, 99.41 sf) | macro bench, schematic, extracted rows |
+| latch_edge_margin (own) | at least 300 ps from a latch closing to the next pulse, and from a pulse ending to the next inputs, given at the hold time, moving a latch output | 401.4 ps | ff (487.0 tt, 676.1 ss, 573.8 sf, 647.8 fs) | schematic, extracted rows and replica |
+| mask_errors (own) | no wrong flag in the masked searches of three rows | 0 | all five corners | latch_edges, schematic, extracted rows and replica |
 | flag_glitches (own) | no flag crossing half the supply where it must hold | 0 | all five corners | extracted row |
 | flag_errors (own) | no cycle of the glitch bench ending on the wrong side | 0 | all five corners | extracted row |
-| vvdd_droop (own) | at most 60 mV at the search-line edge | 48.1 mV | ff, 85 C | extracted row |
-| strobe_margin (own) | at least 55 ps, strobe less the row's own sense crossing, mean less 3 sigma of 20 samples at each corner | 163.4 ps | ff (221 tt, 360 ss, 244 sf, 290 fs) | extracted rows |
+| vvdd_droop (own) | at most 60 mV at the search-line edge | 47.2 mV | ff, 85 C | extracted row |
+| strobe_margin (own) | at least 55 ps, strobe less the row's own sense crossing, mean less 3 sigma of 20 samples at each corner | 146.8 ps | ff (183 tt, 251 ss, 165 sf, 232 fs) | extracted rows |
 | tie_distance (own) | at most 20 um from any N+ area outside NWell to a substrate tie (LU.b) | 19.1 um | drawn row | layout |
 | wide_spacing_margin (own) | at least 0 um beside wide metal | at least 1.0 um (no wide line with a neighbour within 1 um) | drawn row | layout |
 | DRC, LVS | zero DRC errors and an LVS match of the drawn row | 0 errors, match | drawn row | layout |
 
-All five planted faults are caught in the same run. In the drawn row, a contact left out of one cell's
+All six planted faults are caught in the same run. In the drawn row, a contact left out of one cell's
 cross-coupling fails LVS. The strobe gate's replica input tied high and the search-line pull-ups drawn at 0.20 um
 for 2.00 um (fault_circuit_model) both fail flag_glitches, with 1 to 5 flag glitches a corner and 1 at every
 corner: a flag changes after the strobe and its latch delay, or rises at the strobe and falls again. The same slip,
 run through the model bench on a patched copy at tt, moves the model's miss margin at the strobe from 315 mV to
--35 mV (doc/benches.rst). In the sequencer, a precharge started from the undelayed falling edge (fault_logic) gives
-3,130 failures in logic_bench, and a pulse gate that takes the footer-loaded wake net in place of pd's own
+-35 mV (doc/benches.rst). The SLB half of every column driver built without the mask (mask_left_out_of_slb) gives
+5 wrong flags in the masked searches at every corner (mask_errors). In the sequencer, a precharge started from the
+undelayed falling edge (fault_logic) gives 3,142 failures in logic_bench, and a pulse gate that takes the footer-loaded wake net in place of pd's own
 inverter (pulse_gate_on_wake) gives 6, at the fast Liberty corner: with pd raised 0.30 ns into a write or a read, a
 word select, and in the write wr, rose with ready already low.
 
@@ -97,7 +100,7 @@ The cell margins behind the two SNM rows, smallest lobe or smallest zero over ev
 
 The retention bias, vvss, spans 0.250 V (fs, -20 C) to 0.411 V (sf, 85 C) over the 400 hold samples, with the
 replica row's 16 cells on vvss beside the array's 256. That is 11 mV above the footer's 0.40 V budget at sf and
-85 C, where the hold SNM row is still met by 155 mV. The retention current is 0.13 uA at fs (85 C) and below 1 nA
+85 C, where the hold SNM row is still met by 155 mV. The retention current is 0.13 uA at fs (85 C) and 2.4 nA
 at ss (-20 C).
 
 doc/datasheet.rst describes the macro to an integrator, with its timing at every corner, margins, power and plots.
@@ -143,7 +146,7 @@ finds the four addresses 0x1234 to 0x1237. The mask may change from one search t
 (schematic with extracted rows) runs four masked searches at every corner: the first search after a wake-up with
 the low byte masked, every bit masked right after a plain search, the mask changed between two searches with one
 bit compared on a miss, and one with its inputs at the setup time. mask_errors was 0 at every corner in the
-`.ci/run` of commit @CI@. The whole-macro benches search with the mask low, as the specification asks.
+`.ci/run` of commit f137cdf. The whole-macro benches search with the mask low, as the specification asks.
 
 ## Building and checking
 
@@ -160,12 +163,15 @@ klayout module. The kit is IHP SG13G2 under `$PDK_ROOT`.
 `make check` is what CI runs, through `.ci/run`. It prints signoff/pending, the list of every figure not yet met
 and every part not yet built, each with its reason.
 
-CI must take at most 200 CPU minutes, so that a 2-core machine finishes within CI's 120-minute limit. The `.ci/run`
-of commit 9509f4f took 256.3 CPU minutes (GNU time, every child counted) and 34 minutes of wall time on 8 cores; the
-macro and wake benches took 164.9 of them, and the latch_edges bench, new in it, 5.2. Before the power-down and
-latch-edge work the runs of commits e879cc8 and 28c6feb took 250.9 and 267.6, and a later run of the same decks,
-of commit 7eb9416, took 261.6 with the same figures. doc/benches.rst gives the
-cost of every bench and the four integration settings that were tried on the whole-macro decks and not kept.
+CI must take at most 200 CPU minutes, so that a 2-core machine finishes within CI's 120-minute limit. It does not
+yet. The `.ci/run` of commit f137cdf took 303.0 CPU minutes (GNU time, every child counted) and 48 minutes 31 s of wall time
+on 8 cores; the macro and wake benches took 169.8 of them. CPU minutes belong to the machine: that day the benches
+that the mask did not touch (hold_snm, read_snm) took 1.17 and 1.21 times the CPU that they took in the `.ci/run`
+of commit 9509f4f (256.3 CPU minutes), so the two totals do not compare closely. The counts do: the
+macro bench runs 65 whole-macro cycles in 7,878 to 8,164 timepoints a corner with the 2 ns step limit, against
+8,904 to 9,416 at 0.5 ns, and the wake bench 21 cycles in 2,230 to 2,291 against 2,602 to 2,739. The best total so
+far is 250.9 (commit e879cc8). doc/benches.rst gives the cycles, timepoints and CPU of every bench, the mask's cost,
+and the step limit judged at every corner beside the default.
 
 | Folder | Contents |
 |---|---|
