@@ -4,8 +4,9 @@ cam16x16 entry bench: from retention, a write, pd up in the next low phase with 
 * Whole-macro runs use reltol=1e-3, not the 1e-4 of the block benches. Every figure here is a logic level, a
 * time of a nanosecond or more, or an average supply current. At fs, with the enable latches' reset devices in
 * the column drivers, ngspice stopped at 55 us of retention with a step of 2.5e-17 s, as vvdd fell through 0.1 V
-* (trouble reported on a host buffer's internal node); a gmin of 1e-13 (default 1e-12) lets it run, as in the
-* latch_edges deck.
+* (trouble reported on a host buffer's internal node), and at ss (-20 C), where the retention currents are of
+* the order of the default gmin's, vvss ended 54% off its operating point. A gmin of 1e-13 (default 1e-12) lets
+* fs run and gives ss the same vvss as 1e-14; the latch_edges deck runs at 1e-13 too.
 .options reltol=1e-3 gmin=1e-13
 
 * supplies: the macro alone on vsup, the host on vh

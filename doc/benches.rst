@@ -780,7 +780,8 @@ CI must stay within 200 CPU minutes, user and system time of every child of ``.c
 machine finishes it within its 120-minute limit. The ``.ci/run`` of commit f137cdf, with the mask and the 2 ns step
 limit, on a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, ran under GNU time
 on 8 cores (2026-12-25). It exited 0 with both configurations at SIGNOFF PASS in 48 minutes 31 s of wall time, and
-took 18,040 s of user and 139 s of system time: 303.0 CPU minutes. The budget is not met, and signoff/pending
+took 18,040 s of user and 139 s of system time: 303.0 CPU minutes. A 2-core machine of the same speed would need
+at least 152 minutes, over CI's 120. The budget is not met, and signoff/pending
 holds the miss (row ci:cpu_minutes) with the best total so far, 250.9 minutes (commit e879cc8). The run before it,
 of commit 439a7ab, ended SIGNOFF FAIL on cam16x16 because the entry bench stopped at fs (see the design failures);
 with that one run short it took 327.4 CPU minutes in 51 minutes 28 s, every other figure the same.

@@ -165,11 +165,13 @@ and every part not yet built, each with its reason.
 
 CI must take at most 200 CPU minutes, so that a 2-core machine finishes within CI's 120-minute limit. It does not
 yet. The `.ci/run` of commit f137cdf took 303.0 CPU minutes (GNU time, every child counted) and 48 minutes 31 s of wall time
-on 8 cores; the macro and wake benches took 169.8 of them. CPU minutes belong to the machine: that day the benches
+on 8 cores; the macro and wake benches took 169.8 of them. On a 2-core machine of the same speed that is at
+least 152 minutes of wall time, over CI's 120. CPU minutes belong to the machine: that day the benches
 that the mask did not touch (hold_snm, read_snm) took 1.17 and 1.21 times the CPU that they took in the `.ci/run`
 of commit 9509f4f (256.3 CPU minutes), so the two totals do not compare closely. The counts do: the
-macro bench runs 65 whole-macro cycles in 7,878 to 8,164 timepoints a corner with the 2 ns step limit, against
-8,904 to 9,416 at 0.5 ns, and the wake bench 21 cycles in 2,230 to 2,291 against 2,602 to 2,739. The best total so
+macro bench runs 65 whole-macro cycles in 7,878 to 8,164 timepoints a corner with the 2 ns step limit in that run,
+against 8,904 to 9,416 at 0.5 ns in runs by hand outside CI on the same circuit, and the wake bench 21 cycles in
+2,230 to 2,291 against 2,602 to 2,739. The best total so
 far is 250.9 (commit e879cc8). doc/benches.rst gives the cycles, timepoints and CPU of every bench, the mask's cost,
 and the step limit judged at every corner beside the default.
 
