@@ -784,7 +784,10 @@ took 18,040 s of user and 139 s of system time: 303.0 CPU minutes. A 2-core mach
 at least 152 minutes, over CI's 120. The budget is not met, and signoff/pending
 holds the miss (row ci:cpu_minutes) with the best total so far, 250.9 minutes (commit e879cc8). The run before it,
 of commit 439a7ab, ended SIGNOFF FAIL on cam16x16 because the entry bench stopped at fs (see the design failures);
-with that one run short it took 327.4 CPU minutes in 51 minutes 28 s, every other figure the same.
+with that one run short it took 327.4 CPU minutes in 51 minutes 28 s, every other figure the same. A ``.ci/run``
+the same way of commit 82c55d9, which changed only documents, pending's text and a deck comment after f137cdf,
+exited 0 with both configurations at SIGNOFF PASS and every row and fault the same in 49 minutes 29 s, and took
+18,350 s of user and 141 s of system time: 308.2 CPU minutes (macro 131.4, wake 38.6 by the sampler).
 
 CPU minutes belong to the machine, and it ran slower for this run than for the earlier ones: the benches whose decks
 the mask did not touch took more CPU than in the ``.ci/run`` of commit 9509f4f, hold_snm 1.17 times as much (28.5
