@@ -18,6 +18,7 @@ levels:
 benches:
 	$(PYTHON) benches/gen_benches.py
 	$(PYTHON) benches/gen_row_benches.py
+	$(PYTHON) benches/gen_array_bench.py
 	$(PYTHON) benches/gen_hold_snm.py
 
 # the committed generated files must equal a fresh build
@@ -46,7 +47,7 @@ pending:
 check: generated test
 	@status=0; $(MAKE) --no-print-directory signoff || status=1; $(MAKE) --no-print-directory pending; exit $$status
 
-# drawn word row
+# drawn word row and array
 KLAYOUT ?= klayout
 KLAYOUT_TECH = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
@@ -54,9 +55,11 @@ KLAYOUT_TECH = KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 
 layout:
 	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/cam_row.py
+	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/cam_array.py
 
 layout-png: layout
 	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot_row.py
+	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot_array.py
 
 # crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss ff_low ff_wcs ss_bcs

@@ -121,9 +121,12 @@ def clock(stop_after):
 
 
 def storage_nodes(word, bit):
-    """Word WORDS is the replica row, whose cells are never written but hold a state all the same."""
+    """Word WORDS is the replica row, whose cells are never written but hold a state all the same.
+
+    The array is simulated as its flat extracted netlist, where a row's nets are named row_net at the array's level.
+    """
     row = "xreplica" if word == WORDS else f"xrow{word}"
-    base = f"xdut.xarray.{row}.xbit{bit}"
+    base = f"xdut.xarray.{row}_xbit{bit}"
     return f"{base}_q", f"{base}_qb"
 
 

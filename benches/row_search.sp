@@ -38,7 +38,7 @@ xbiso iso iso_in vdd vss sg13g2_buf_8
 * replica row with ml_strobe, and the stored words
 .include row_fixture.inc
 
-.tran 0.1n 96n 0 0.5n
+.tran 0.1n 96n 0 2n
 
 * The row holds 0x5a3c. Cycles 1 to 3 search exact, single-bit miss on bit 12 and exact,
 * and cycle 4 has no operation while the key changes.

@@ -317,3 +317,28 @@ Fix: the entry deck runs at gmin 1e-13, as latch_edges does. By hand (``signoff 
 every corner, schematic with extracted rows), every corner then finished, settle error 0.049% at ss and at most
 0.0012% elsewhere, entry_retained 0 everywhere; at ss, gmin 1e-14 gave the same
 vvss to 0.01 mV (settle error 0.049%), so the figure no longer rests on gmin.
+
+Dummy gates with both ends on the matchline
+-------------------------------------------
+
+The first dummies of the redrawn row continued the matchline diffusion at the row's ends and beside the taps with
+two gates on vss and both their ends strapped to ml, so that each would be a shorted device. LVS does not drop a
+device whose gate is on another net, so they went into the schematic as twelve devices from ml to ml. In the
+extraction, Magic then gave one of them 4.8 um2 of source diffusion and 62 um of perimeter, where a compare
+drain has 0.057 um2, and the single-bit-miss delay at ss on the extracted row
+(row_search, ``signoff sim`` by hand) rose from 1.953 to 2.007 ns although the matchline's wiring had fallen
+from 26.1 to 17.3 fF, over the 2.0 ns stretch. Found by comparing that run with the same bench on the previous
+commit, then reading the extracted devices on ml. Cause: a device with its source and drain on one net. Fix: each
+dummy is a compare pair that never conducts, both gates on vss and its far end on vss, as in the cell, so no device
+has both ends on ml and every compare drain on the matchline is extracted at 0.057 um2 again. The delay at ss became
+1.739 ns.
+
+The kit's well tap in the next row's way
+----------------------------------------
+
+The first drawing of the array had 120 NBL.e errors (nBuLay at least 1.0 um from unrelated N+ active) and 102
+each of V2.b and V3.b. The kit's ntap1 PCell draws a square of nBuLay reaching 0.24 um past the tap, and the
+rows stacked at their pitch put the next row's compare diffusion 0.64 um from it; the row on its own had nothing
+there. The vias were a slip: the two vias of each strap crossing were 0.21 um apart against 0.22. Found by the
+array's first DRC run. Fix: the tap column places a copy of ntap1 without its nBuLay, which the tap does not need,
+and the strap vias sit 0.42 um apart. The array then had no DRC error.

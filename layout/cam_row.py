@@ -31,7 +31,9 @@ BITS = 16
 TAPS_AFTER = (3, 11)
 
 CELL_W = 2.8
-ROW_BOTTOM, ROW_TOP = -0.55, 3.35
+DUMMY_W = 1.25
+ROW_BOTTOM, ROW_TOP = -0.67, 4.03
+PITCH = ROW_TOP - ROW_BOTTOM
 
 OUTPUT = "build/layout/cam_row.gds"
 
@@ -93,20 +95,22 @@ def label(cell, layer, text, x, y):
 
 
 # tracks (y) shared by the cell, the taps and ml_sense
+# The matchline and the word line keep 0.6 um from every rail beside them, and vvss sits midway between the
+# q and qb straps so that both storage nodes see the same rail.
 ML_Y = 0.15
-VSS_Y = 0.56
-WL_Y = 0.98
-VVSS_Y = 1.95
-LATCH_Y = 1.20
-PULL_UP_Y = 2.61
+VSS_Y = 0.96
+WL_Y = 1.78
+LATCH_Y = 2.00
+PULL_UP_Y = 3.41
 VDD_Y = PULL_UP_Y + 0.15
 RAIL_HALF = 0.10
-SEARCH_Y = -0.33
-Q_Y, QB_Y = 1.95, 2.39
+SEARCH_Y = -0.52
+Q_Y, QB_Y = 2.75, 3.19
+VVSS_Y = (Q_Y + QB_Y) / 2 + 0.05
 
 
-def rails(cell, x1, x2):
-    for y in (ML_Y, VSS_Y, WL_Y, VVSS_Y, VDD_Y):
+def rails(cell, x1, x2, tracks=(ML_Y, VSS_Y, WL_Y, VVSS_Y, VDD_Y)):
+    for y in tracks:
         box(cell, M2, x1, y - RAIL_HALF, x2, y + RAIL_HALF)
 
 
@@ -130,7 +134,7 @@ def draw_half(cell, mirror):
 
     # search gate, led out beside the compare source, up to its column
     poly_contact(cell, x(1.02), SEARCH_Y)
-    rect(POLY, 0.70, -0.40, 1.02, -0.18)
+    rect(POLY, 0.70, SEARCH_Y - 0.07, 1.02, -0.18)
     via1(cell, x(1.02), SEARCH_Y)
     rect(M1, 0.90, SEARCH_Y - 0.15, 1.23, SEARCH_Y + 0.145)
     rect(M2, 0.305, SEARCH_Y - 0.13, 1.165, SEARCH_Y + 0.13)
@@ -194,6 +198,10 @@ def draw_cell():
     box(cell, M1, qb_x, QB_Y - 0.08, CELL_W - 0.59, QB_Y + 0.08)
     box(cell, M1, CELL_W - 0.72, QB_Y - 0.08, CELL_W - 0.43, PULL_UP_Y + 0.28)
 
+    # A stub of qb mirrors the q strap over the bitline contact, so both nodes see the same bitline and
+    # strap coupling.
+    box(cell, M1, q_x + 0.36, Q_Y - 0.08, CELL_W - 0.59, Q_Y + 0.08)
+
     rails(cell, 0.0, CELL_W)
 
     # n-well strip
@@ -209,7 +217,7 @@ VSS_RAIL = (-0.55, -0.25)
 VVDD_RAIL = (3.05, 3.35)
 T1, T2, T3, T4 = 0.88, 1.30, 1.72, 2.14
 SENSE_GAP = 0.45
-ARRAY_GAP = 2.8
+ARRAY_GAP = 3.5
 
 
 def drain_x(w, l):
@@ -394,6 +402,7 @@ def draw_sense():
     sense.x = x0 + 2 * pitch + 0.3 + SENSE_GAP
 
     sense.well_tie()
+    sense.substrate_tie()
 
     # strobe phases
     sense.inverter(STROBE_P_W, STROBE_P_L, STROBE_N_W, STROBE_N_L, 1, "strobe", T1, "strobeb", T3)
@@ -449,6 +458,7 @@ def draw_sense():
     sense.single("p", KEEPER_INVERTER_P_W, KEEPER_INVERTER_P_L, "mlb", T2, "ml", T1)
     sense.single("p", KEEPER_W, KEEPER_L, "ml", T1, "mlb", T2)
     sense.single("p", PRECHARGE_W, PRECHARGE_L, "ml", T1, "pre_b", T3)
+    sense.substrate_tie()
 
     sense.draw_tracks()
     sense.draw_implant(sense.x - SENSE_GAP)
@@ -459,15 +469,76 @@ def draw_sense():
     return cell, width, sense.tracks
 
 
+# Dummy devices continue the diffusion of the cell beside them, as a neighbour's half would, so that the end
+# cells and the cells beside the taps see the same diffusion, poly and first metal as the others. The compare
+# dummies are a pair that never conducts (both gates on vss), and the latch and pull-up dummies have every
+# terminal on one net (vvss or vdd).
+
+
+def draw_dummy():
+    cell = layout.create_cell("cam_dummy")
+
+    # compare row: a pair like the cell's, both gates on vss and its far end on vss
+    place(cell, device("nmos", COMPARE_W, COMPARE_L), -0.15, 0.0)
+    place(cell, device("nmos", COMPARE_W, COMPARE_L), 0.36, 0.0)
+    for x in (0.255, 0.765):
+        box(cell, POLY, x - 0.065, 0.30, x + 0.065, 0.62)
+        poly_contact(cell, x, 0.62)
+    box(cell, M1, 0.94, 0.0, 1.10, 0.56)
+    box(cell, M1, 0.43, -0.27, 0.59, 0.3)
+
+    # latch row: diffusion and gates on vvss
+    place(cell, device("nmos", PULL_DOWN_W, PULL_DOWN_L), -0.15, LATCH_Y)
+    place(cell, device("nmos", ACCESS_W, ACCESS_L), 0.36, LATCH_Y + 0.10)
+    tie_y = LATCH_Y + 0.65
+    box(cell, M1, 0.43, LATCH_Y, 0.59, tie_y + 0.08)
+    box(cell, M1, 1.00, LATCH_Y + 0.12, 1.16, tie_y + 0.08)
+    box(cell, M1, -0.08, tie_y - 0.08, 1.16, tie_y + 0.23)
+    box(cell, POLY, 0.73, LATCH_Y + 0.40, 0.86, tie_y)
+    poly_contact(cell, 0.255, tie_y + 0.15, cap="x")
+    poly_contact(cell, 0.795, tie_y + 0.15, cap="x")
+    box(cell, POLY, 0.19, LATCH_Y + 0.6, 0.32, tie_y)
+
+    # compare gates down to the vss rail
+    box(cell, M1, 0.175, 0.49, 1.10, VSS_Y + 0.145)
+    via1(cell, 0.51, VSS_Y)
+
+    # pull-up row: diffusion and gate on vdd
+    place(cell, device("pmos", PULL_UP_W, PULL_UP_L), -0.15, PULL_UP_Y)
+    gate_y = PULL_UP_Y + 0.53
+    box(cell, M1, 0.56, PULL_UP_Y + 0.02, 0.72, gate_y + 0.08)
+    box(cell, M1, -0.08, PULL_UP_Y + 0.29, 0.72, gate_y + 0.08)
+    poly_contact(cell, 0.32, gate_y, cap="x")
+
+    box(cell, NWELL, -0.1, PULL_UP_Y - 0.31, 1.10, PULL_UP_Y + 0.61)
+    return cell
+
+
 # row assembly
-TAP_W = 3.0
+TAP_W = 2 * DUMMY_W + 1.1
 STORAGE_LABEL = "xbit{bit}_{node}"
+COLUMNS = (("slb", 0.45), ("bl", 1.08), ("blb", CELL_W - 1.08), ("sl", CELL_W - 0.45))
 
 
-def draw_tap():
+def well_tie_without_buried_layer():
+    """The kit's ntap1 with its nBuLay square left out.
+
+    That square reaches 0.24 um past the tap, and stacked rows put the next row's compare diffusion 0.64 um from
+    it, where NBL.e asks for 1.0 um. The tap needs no buried layer, so a plain copy of the PCell without it is used.
+    """
+    source = device("ntap1", 0.52, 0.52)
+    cell = layout.create_cell("cam_well_tie")
+    buried = layout.find_layer(32, 0)
+    for index in layout.layer_indexes():
+        if index != buried:
+            cell.shapes(index).insert(source.shapes(index))
+    return cell
+
+
+def draw_tap(dummy):
     cell = layout.create_cell("cam_tap")
     middle = TAP_W / 2
-    place(cell, device("ntap1", 0.52, 0.52), middle - 0.26, PULL_UP_Y - 0.11)
+    place(cell, well_tie_without_buried_layer(), middle - 0.26, PULL_UP_Y - 0.11)
     via1(cell, middle, VDD_Y)
     box(cell, M1, middle - 0.2, VDD_Y - 0.2, middle + 0.2, VDD_Y + 0.2)
     place(cell, device("ptap1", 0.5, 0.5), middle - 0.25, VSS_Y - 0.25)
@@ -475,63 +546,84 @@ def draw_tap():
     box(cell, M1, middle - 0.2, VSS_Y - 0.2, middle + 0.2, VSS_Y + 0.2)
     rails(cell, 0.0, TAP_W)
     box(cell, NWELL, 0.0, PULL_UP_Y - 0.31, TAP_W, PULL_UP_Y + 0.61)
+    place(cell, dummy, 0.0, 0.0)
+    place(cell, dummy, TAP_W, 0.0, True)
     return cell
 
 
+class Row:
+    """The drawn row without labels, and the places that the labels and the array need."""
+
+    def __init__(self):
+        bit_cell = draw_cell()
+        dummy = draw_dummy()
+        tap_cell = draw_tap(dummy)
+        sense_cell, self.sense_w, self.sense_tracks = draw_sense()
+        top = self.cell = layout.create_cell("cam_row")
+
+        place(top, sense_cell, 0.0, 0.0)
+        self.first = first = self.sense_w + ARRAY_GAP
+        x = first
+        self.bit_x = []
+        self.tap_x = []
+        for bit in range(BITS):
+            self.bit_x.append(x)
+            place(top, bit_cell, x, 0.0)
+            x += CELL_W
+            if bit in TAPS_AFTER:
+                self.tap_x.append(x)
+                place(top, tap_cell, x, 0.0)
+                x += TAP_W
+        self.end = end = x
+        place(top, dummy, first, 0.0, True)
+        place(top, dummy, end, 0.0)
+
+        # matchline: up from the sense tracks to its rail over the cells
+        ml_x = self.sense_w + 0.6
+        ml_left = max(self.sense_tracks[("ml", T1)])
+        box(top, M2, ml_left, T1 - RAIL_HALF, ml_x + 0.15, T1 + RAIL_HALF)
+        box(top, M2, ml_x - 0.15, ML_Y - RAIL_HALF, end + 0.15, ML_Y + RAIL_HALF)
+        via2(top, ml_x, T1)
+        via2(top, ml_x, ML_Y)
+        box(top, M3, ml_x - 0.10, ML_Y - 0.145, ml_x + 0.10, T1 + 0.145)
+
+        # vss: sense rail up to the M2 rail
+        vss_x = self.sense_w + 1.6
+        box(top, M1, self.sense_w - 0.1, VSS_RAIL[0], vss_x + 0.08, VSS_RAIL[1])
+        box(top, M1, vss_x - 0.08, VSS_RAIL[1], vss_x + 0.08, VSS_Y)
+        via1(top, vss_x, VSS_Y)
+        box(top, M2, vss_x - 0.15, VSS_Y - RAIL_HALF, end + DUMMY_W, VSS_Y + RAIL_HALF)
+        rails(top, first - 0.2, end + 0.2, (WL_Y,))
+        rails(top, first - DUMMY_W, end + DUMMY_W, (VSS_Y, VVSS_Y, VDD_Y))
+
+    def track(self, net, track):
+        return self.sense_tracks[(net, track)][0]
+
+    def storage_labels(self, cell, dy=0.0, prefix=""):
+        for bit, x0 in enumerate(self.bit_x):
+            label(cell, M1, prefix + STORAGE_LABEL.format(bit=bit, node="q"), x0 + 0.51, dy + LATCH_Y + 0.8)
+            label(cell, M1, prefix + STORAGE_LABEL.format(bit=bit, node="qb"), x0 + CELL_W - 0.51, dy + LATCH_Y + 0.8)
+
+
 def main():
-    bit_cell = draw_cell()
-    tap_cell = draw_tap()
-    sense_cell, sense_w, sense_tracks = draw_sense()
-    top = layout.create_cell("cam_row")
-
-    place(top, sense_cell, 0.0, 0.0)
-    first = sense_w + ARRAY_GAP
-    x = first
-    bit_x = []
-    for bit in range(BITS):
-        bit_x.append(x)
-        place(top, bit_cell, x, 0.0)
-        x += CELL_W
-        if bit in TAPS_AFTER:
-            place(top, tap_cell, x, 0.0)
-            x += TAP_W
-    end = x
-
-    # matchline: up from the sense tracks to its rail over the cells
-    ml_x = sense_w + 0.6
-    ml_left = max(sense_tracks[("ml", T1)])
-    box(top, M2, ml_left, T1 - RAIL_HALF, ml_x + 0.15, T1 + RAIL_HALF)
-    box(top, M2, ml_x - 0.15, ML_Y - RAIL_HALF, end + 0.2, ML_Y + RAIL_HALF)
-    via2(top, ml_x, T1)
-    via2(top, ml_x, ML_Y)
-    box(top, M3, ml_x - 0.10, ML_Y - 0.145, ml_x + 0.10, T1 + 0.145)
-
-    # vss: sense rail up to the M2 rail
-    vss_x = sense_w + 1.6
-    box(top, M1, sense_w - 0.1, VSS_RAIL[0], vss_x + 0.08, VSS_RAIL[1])
-    box(top, M1, vss_x - 0.08, VSS_RAIL[1], vss_x + 0.08, VSS_Y)
-    via1(top, vss_x, VSS_Y)
-    box(top, M2, vss_x - 0.15, VSS_Y - RAIL_HALF, end + 0.2, VSS_Y + RAIL_HALF)
-    rails(top, first - 0.2, end + 0.2)
+    row = Row()
+    top = row.cell
 
     # labels: ports, then storage nodes for the benches
-    label(top, M2, "ml", first + 0.3, ML_Y)
-    label(top, M2, "vss", first + 0.3, VSS_Y)
-    label(top, M2, "wl", first + 0.3, WL_Y)
-    label(top, M2, "vvss", first + 0.3, VVSS_Y)
-    label(top, M2, "vdd", first + 0.3, VDD_Y)
+    for net, y in (("ml", ML_Y), ("vss", VSS_Y), ("wl", WL_Y), ("vvss", VVSS_Y), ("vdd", VDD_Y)):
+        label(top, M2, net, row.first + 0.3, y)
     label(top, M1, "vvdd", 0.5, sum(VVDD_RAIL) / 2)
     for net, track in (("pre_b", T3), ("strobe", T1), ("iso", T1), ("match", T4)):
-        label(top, M2, net, sense_tracks[(net, track)][0], track)
-    for bit, x0 in enumerate(bit_x):
-        for name, column in (("slb", 0.45), ("bl", 1.08), ("blb", CELL_W - 1.08), ("sl", CELL_W - 0.45)):
+        label(top, M2, net, row.track(net, track), track)
+    for bit, x0 in enumerate(row.bit_x):
+        for name, column in COLUMNS:
             label(top, M3, f"{name}{bit}", x0 + column, ROW_TOP - 0.2)
-        label(top, M1, STORAGE_LABEL.format(bit=bit, node="q"), x0 + 0.51, LATCH_Y + 0.8)
-        label(top, M1, STORAGE_LABEL.format(bit=bit, node="qb"), x0 + CELL_W - 0.51, LATCH_Y + 0.8)
+    row.storage_labels(top)
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
-    print(f"cam_row: {end:.2f} x {ROW_TOP - ROW_BOTTOM:.2f} um, ml_sense {sense_w:.2f} um")
+    print(f"cam_row: {row.end:.2f} x {PITCH:.2f} um, ml_sense {row.sense_w:.2f} um")
 
 
-main()
+if __name__ == "__main__":
+    main()

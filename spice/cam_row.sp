@@ -39,6 +39,22 @@ xbit14_comp xbit14_qb xbit14_q blb14 wl ml sl14 vdd vvss vss cam_half
 xbit15_true xbit15_q xbit15_qb bl15 wl ml slb15 vdd vvss vss cam_half
 xbit15_comp xbit15_qb xbit15_q blb15 wl ml sl15 vdd vvss vss cam_half
 
+* dummy compare pairs at the row's ends and beside the two taps, one on each side of each break
+* They continue the matchline diffusion of the cell beside them, with both gates off. The dummies of the
+* latch and pull-up rows have every terminal on one net and no schematic device.
+xdummy0_data ml vss xdummy0_mid vss sg13_lv_nmos w=0.30u l=0.13u
+xdummy0_search xdummy0_mid vss vss vss sg13_lv_nmos w=0.30u l=0.13u
+xdummy1_data ml vss xdummy1_mid vss sg13_lv_nmos w=0.30u l=0.13u
+xdummy1_search xdummy1_mid vss vss vss sg13_lv_nmos w=0.30u l=0.13u
+xdummy2_data ml vss xdummy2_mid vss sg13_lv_nmos w=0.30u l=0.13u
+xdummy2_search xdummy2_mid vss vss vss sg13_lv_nmos w=0.30u l=0.13u
+xdummy3_data ml vss xdummy3_mid vss sg13_lv_nmos w=0.30u l=0.13u
+xdummy3_search xdummy3_mid vss vss vss sg13_lv_nmos w=0.30u l=0.13u
+xdummy4_data ml vss xdummy4_mid vss sg13_lv_nmos w=0.30u l=0.13u
+xdummy4_search xdummy4_mid vss vss vss sg13_lv_nmos w=0.30u l=0.13u
+xdummy5_data ml vss xdummy5_mid vss sg13_lv_nmos w=0.30u l=0.13u
+xdummy5_search xdummy5_mid vss vss vss sg13_lv_nmos w=0.30u l=0.13u
+
 * matchline sense
 xsense ml pre_b strobe iso match vvdd vss ml_sense
 .ends cam_row

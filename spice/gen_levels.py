@@ -2,7 +2,7 @@
 """Types out the regular levels: cam_array.sp (sixteen word rows) and cam16x16.sp (the whole macro).
 
 ngspice reads a node that stands after the hundredth word of an instance line as a parameter reference when a
-parameter of that name exists, so vdd there became the node {vdd}. The array level has 103 ports, and its supply
+parameter of that name exists, so vdd there became the node {vdd}. The array level has 105 ports, and its supply
 and control ports come first to keep every such name well inside the first hundred words. The macro has 108
 ports, so its supplies come first as well.
 """
@@ -31,9 +31,9 @@ def wrap(words, width=100):
 
 def cam_array():
     columns = f"{ports('bl', BITS)} {ports('blb', BITS)} {ports('sl', BITS)} {ports('slb', BITS)}"
-    array_ports = f"vdd vvdd vvss vss pre_b srch iso {ports('wl', WORDS)} {ports('match', WORDS)} {columns}"
+    array_ports = f"vdd vvdd vvss vss pre_b strobe iso rsl rml {ports('wl', WORDS)} {ports('match', WORDS)} {columns}"
     text = ["* cam_array: sixteen word rows on shared bitlines and search lines, and the replica row",
-            BANNER.rstrip(), ".include cam_row.sp", ".include ml_strobe.sp", "",
+            BANNER.rstrip(), ".include cam_row.sp", "",
             wrap(f".subckt cam_array {array_ports}"), ""]
     text += [wrap(f"xrow{word} {columns} wl{word} pre_b strobe iso match{word} ml{word} vdd vvdd vvss vss cam_row")
              for word in range(WORDS)]
@@ -43,10 +43,7 @@ def cam_array():
              f"* Never written and never read: word line low, bitlines at vdd. Both search lines of bit {last} are",
              "* on rsl, so exactly one compare pair opens in every search whatever the cell holds. Its own flag",
              "* latch never opens.",
-             wrap(f"xreplica {replica_columns} vss pre_b vss iso rmatch rml vdd vvdd vvss vss cam_row"),
-             "xstrobe srch iso rsl rml strobe vvdd vss ml_strobe", "",
-             "* estimated wire load: the strobe along seventeen rows, about 50 um at 0.2 fF/um",
-             "xw_strobe strobe vss cparasitic c=10f"]
+             wrap(f"xreplica {replica_columns} vss pre_b vss iso rmatch rml vdd vvdd vvss vss cam_row")]
     text += ["", ".ends cam_array", ""]
     return "\n".join(text)
 
@@ -56,7 +53,7 @@ def cam16x16():
                  f"{ports('mask', BITS)} {ports('wdata', BITS)} {ports('match', WORDS)} {ports('rdata', BITS)} ready")
     columns = f"{ports('bl', BITS)} {ports('blb', BITS)} {ports('sl', BITS)} {ports('slb', BITS)}"
     text = ["* cam16x16: the whole macro", BANNER.rstrip(),
-            ".include cam_array.sp", ".include cam_ctrl.sp", "",
+            ".include cam_array.sp", ".include ml_strobe.sp", ".include cam_ctrl.sp", "",
             wrap(f".subckt cam16x16 {top_ports}"), "",
             "* sequencer, always on",
             wrap(f"xctrl clk pd search_en write_en read_en {ports('addr', 4)} gclk iso sleep wake pre_b srch wr sae "
@@ -64,9 +61,10 @@ def cam16x16():
             "* retention switches",
             "xheader sleep vdd vvdd vss header",
             "xfooter wake vvss vss footer", "",
-            "* array"]
-    text += [wrap(f"xarray vdd vvdd vvss vss pre_b srch iso {ports('wl', WORDS)} {ports('match', WORDS)} {columns} "
-                  "cam_array")]
+            "* array, and the strobe timed by its replica row"]
+    text += [wrap(f"xarray vdd vvdd vvss vss pre_b strobe iso rsl rml {ports('wl', WORDS)} {ports('match', WORDS)} "
+                  f"{columns} cam_array"),
+             "xstrobe srch iso rsl rml strobe vvdd vss ml_strobe"]
     text += ["", "* word lines"]
     text += [f"xwl{word} ws{word} iso wl{word} vvdd vss wl_driver" for word in range(WORDS)]
     text += ["", "* columns"]
