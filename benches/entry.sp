@@ -25,7 +25,7 @@ vh vh 0 {vdd}
 .include entry_save.inc
 
 .control
-tran 1n 8000u 0 20u
+tran 1n 12000u 0 20u
 .include cam16x16_split.inc
 let timepoints = length(time)
 print timepoints
@@ -40,7 +40,7 @@ let vvss_target = vvss_start + 0.632 * (vvss_end - vvss_start)
 meas tran settle_at when v(xdut.vvss)=$&vvss_target cross=1 td=37n
 let settle_tau_us = (settle_at - 37e-9) * 1e6
 print settle_tau_us
-let entry_span_tau = (8000e-6 - 37e-9) / (settle_tau_us * 1e-6)
+let entry_span_tau = (12000e-6 - 37e-9) / (settle_tau_us * 1e-6)
 print entry_span_tau
 if entry_span_tau < 5
   echo ERROR: the run ends before five time constants of vvss

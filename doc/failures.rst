@@ -342,3 +342,16 @@ rows stacked at their pitch put the next row's compare diffusion 0.64 um from it
 there. The vias were a slip: the two vias of each strap crossing were 0.21 um apart against 0.22. Found by the
 array's first DRC run. Fix: the tap column places a copy of ntap1 without its nBuLay, which the tap does not need,
 and the strap vias sit 0.42 um apart. The array then had no DRC error.
+
+Retention at ss settling slower than the entry run
+--------------------------------------------------
+
+The first ``.ci/run`` with the extracted array (commit 008e1b0) ended SIGNOFF FAIL on cam16x16: at ss the entry
+bench found a vvss time constant of 1,682 us, so its 8 ms run covered 4.76 of them against the five that the deck
+asks before it prints bias_startup, and bias_startup and entry_retained gave no value there. vvss itself had
+settled (0.071% off its operating point at the end) and no word changed. Cause, as far as these runs show: vvss
+in retention is charged only by the array's leakage, a few picoamperes a device at ss and -20 C, and the drawn
+array hangs more on vvss than the 17 extracted rows did (the Metal4 straps and the latch-row dummies, whose
+diffusion sits on vvss). The time constant of the earlier runs was not recorded, so how much it grew is not known.
+Fix: the entry run lasts 12 ms. By hand at ss (``signoff sim``, extracted array) that is 7.13 time constants
+(1,684 us), with a settle error of 0.012%, no word changed and 924 timepoints against 724.
