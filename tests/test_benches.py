@@ -65,7 +65,9 @@ def test_entry_deck_times_from_the_edge_of_pd():
     host = (BENCHES / "entry_host.inc").read_text()
     rise = nanoseconds(host, r"^\* pd rises at (\S+) ns")
     assert nanoseconds(text, r"settle_at - (\S+)e-9") == rise
-    assert nanoseconds(text, r"\(8000e-6 - (\S+)e-9\)") == rise
+    assert nanoseconds(text, r"\(\d+e-6 - (\S+)e-9\)") == rise
+    stop = re.search(r"^tran \S+ (\d+)u ", text, re.MULTILINE)
+    assert stop and f"({stop.group(1)}e-6 - " in text, "the span of time constants must count to the end of the run"
     assert nanoseconds(text, r"^meas tran vvss_start find \S+ at=(\S+)n") == rise
     assert nanoseconds(text, r"^meas tran settle_at when .* td=(\S+)n") == rise
 
