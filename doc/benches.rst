@@ -11,17 +11,21 @@ point check and cell checks (cam16x16_*.inc, macro_*.inc, wake_*.inc, entry_*.in
 sweep outside CI) and the checks that their post script reads (benches/NAME.checks.json);
 benches/gen_row_benches.py writes the word-row decks' fixture and keys (row_fixture*.inc, row_search_*.inc,
 flag_glitch_keys.inc, strobe_keys.inc), flag_glitch's checks and latch_edges' host, fixture and measures
-(latch_edges_*.inc); and
+(latch_edges_*.inc); benches/gen_array_bench.py writes array_search's fixture, keys, stored words and checks
+(array_search_*.inc); and
 benches/gen_hold_snm.py writes hold_snm's line ties and array (hold_snm_*.inc). ``make generated`` rebuilds them
 all and fails if any differs from the committed copy, and tests/test_benches.py holds every deck under 200 lines
 and every include to its first line.
 
-Two configurations judge the benches. signoff/cam16x16.toml holds every locked row of the macro. It lists the
-leaf blocks as schematics and the drawn word row by its layout, so every bench that holds cam_row, the replica
-included, simulates the row's extracted netlist (capacitance only). signoff/cam_row.toml judges the drawn row
-itself: DRC, LVS and extraction, the search delay and the strobe margin on the extracted rows, and the layout
-rules. In its benches the blocks around the row (search-line drivers, bitline precharge, header, footer and
-ml_strobe) are schematics that the decks include themselves.
+Three configurations judge the benches. signoff/cam16x16.toml holds every locked row of the macro. It lists the
+leaf blocks as schematics and the drawn word row and array by their layouts, so every whole-macro bench simulates
+the array's extracted netlist (capacitance only) and every bench that holds a row alone, the replica included,
+the row's. signoff/cam_row.toml judges the drawn row itself: DRC, LVS and extraction, the search delay and the
+strobe margin on the extracted rows, the layout rules and the wiring of its matchline, word line and storage nodes.
+signoff/cam_array.toml judges the drawn array: DRC, LVS and extraction, and the single-bit-miss delay on its
+farthest row and bit; its limits file is the project's own, with the locked corners. In the row and array benches
+the blocks around them (search-line drivers, bitline precharge, header, footer and ml_strobe) are schematics that
+the decks include themselves.
 
 Host and loads
 --------------
@@ -79,7 +83,7 @@ Benches
      - From retention with the old pattern: release 1 ns after the first rising edge with a write of word 5 held,
        the write of word 7 (every bit of its stored value inverted) on the pins from 1 ns after the next rising
        edge, and pd raised 5 ns after the write's falling edge, in the middle of the low phase. The clock stops
-       at the end of the next high phase and the run lasts 8 ms. The operating point, with pd high and the
+       at the end of the next high phase and the run lasts 12 ms. The operating point, with pd high and the
        clock low, is the retention state that vvss must return to. gmin is 1e-13, a tenth of ngspice's
        default, because the default's conductance is of the order of the cold retention currents (see the
        design failures).
@@ -129,6 +133,18 @@ Benches
        supply: 40 mV steps to find the step that holds it, then 2 mV steps across that one, from two steps above it.
      - margin_ps (strobe at half the supply less the row's matchline crossing of that trip point), strobe_ns,
        sense_ns, trip_v
+   * - array_search
+     - The extracted array with its 16 search-line drivers, bitline precharge on every column, header, footer and
+       ml_strobe, word lines low, every row and the replica holding a stored word. Row 15 holds 0x5a3c and row 14
+       the miss key 0xda3c, so row 14's matchline stays high beside row 15's falling one. An exact search, then a
+       single-bit miss on bit 15 of row 15, the bit farthest from the drivers and from the sense; the run stops
+       at the end of the miss's high phase, 50 ns in all.
+     - sbm_delay_ns (sl15 at 50% at the array's edge to match15 falling through 50%), strobe_ns, vvdd_droop_mv,
+       row_errors (all 16 flags at the end of every cycle), weak_cells
+   * - row_wiring
+     - A command bench, layout/wiring.py on the extracted netlist of the drawn row, once for all corners.
+     - ml_wiring_fF and wl_wiring_fF (sum of the extracted capacitors on the net), storage_skew_pct (the largest
+       difference between a cell's q and qb capacitance, in percent of the smaller)
    * - layout_rules
      - A command bench, layout/rules.py on the drawn row's GDS with KLayout's Python module, once for all corners.
      - tie_distance_um (farthest point of N+ active outside NWell from a substrate tie, LU.b),
@@ -762,22 +778,151 @@ signoff/pending (pd_sweep:spec:pd_pulses). It is not repaired: no gate at the cl
 in the drivers, and the word concerned is the one being written, which the datasheet gives as undefined when pd
 rises in the high phase of its write.
 
-Drawn row
----------
+Drawn row and array
+-------------------
 
-layout/cam_row.py draws cam_row from the kit's PCells (``make layout`` writes build/layout/cam_row.gds, and
-``make layout-png`` makes doc/cam_row.png from it). The row is 78.9 um by 3.9 um: 16 cells of 2.8 um by 3.9 um,
-two tap columns of 3.0 um after bits 3 and 11, and ml_sense of 25.3 um at the end next to bit 0, so bit 15 is the
-cell farthest from the sense. The matchline, vss, the word line, vvss and vdd run along the row on Metal2 and the
-column lines cross it on Metal3. The extraction gives 26.1 fF of wiring on the matchline (sum of the extracted
-capacitors on ml), against the 30 fF that the plan allowed, and 142.5 fF of wiring on every net of the row
-together (the figure cam_row.wiring_fF).
+layout/cam_row.py draws cam_row from the kit's PCells, and layout/cam_array.py stacks it into the array (``make
+layout`` writes build/layout/cam_row.gds and cam_array.gds, and ``make layout-png`` makes doc/cam_row.png and
+doc/cam_array.png from them). The row is 82.7 um by 4.7 um: 16 cells of 2.8 um by 4.7 um, two tap columns of 3.6 um
+after bits 3 and 11, a dummy half cell of 1.25 um at both ends and on both sides of each tap, and ml_sense of
+27.2 um at the end next to bit 0, so bit 15 is the cell farthest from the sense. From the bottom of a cell up, the
+matchline, vss, the word line, vvss and vdd run along the row on Metal2, and the column lines cross it on Metal3.
+The matchline keeps 0.61 um from vss, and the word line 0.62 um from vss and 0.99 um from vvss; vvss runs between
+the q and qb straps. The rows stack unmirrored at their pitch of 4.7 um, and the array (84.0 um by 80.9 um) puts
+the replica row 1.0 um below row 15 with column segments of its own.
+
+The row was redrawn from one of 3.9 um pitch, in which the matchline and the word line ran 0.21 um from vss. The
+figures of that row and of this one, from ``signoff extract`` of each and row_search at ss run by hand on the same
+machine one after the other (extracted row; commit ddc4259 before the redraw, and the commit that drew the array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row of 3.9 um pitch
+     - Row of 4.7 um pitch
+   * - Matchline wiring (sum of the extracted capacitors on ml)
+     - 26.1 fF
+     - 16.7 fF
+   * - Word-line wiring
+     - 23.9 fF
+     - 16.4 fF
+   * - q against qb, worst cell
+     - 6.3%
+     - 1.78%
+   * - search_delay at ss, -20 C (row_search, cam_row configuration)
+     - 1.953 ns
+     - 1.739 ns
+   * - search_power at tt (macro bench, extracted rows before, extracted array after)
+     - 180.52 uW
+     - 170.97 uW
+
+Two tries on the way did not stay: the matchline 0.1 um lower (17.7 to 18.9 fF, as the search-gate straps came
+closer) and the bitline pad made wider and lower to take it off the q strap (it coupled the word line instead, 16.1
+to 17.1 fF, and left the q and qb skew where it was).
 
 Run time
 --------
 
 CI must stay within 200 CPU minutes, user and system time of every child of ``.ci/run`` counted, so that a 2-core
-machine finishes it within its 120-minute limit. The ``.ci/run`` of commit f137cdf, with the mask and the 2 ns step
+machine finishes it within its 120-minute limit. The ``.ci/run`` of commit 0d88691, with the drawn array in every
+whole-macro run and the array's own configuration, on a fresh clone with an empty HOME and a read-only copy of the
+shared documents beside it, ran under GNU time on 8 cores with nothing else on the machine (2026-12-26). It exited
+0 with all three configurations at SIGNOFF PASS in 63 minutes 7 s of wall time, and took 24,501 s of user and 179 s
+of system time: 411.3 CPU minutes. A 2-core machine of the same speed would need at least 206 minutes. The budget
+is not met, and signoff/pending holds the miss (row ci:cpu_minutes) with the best total so far, 250.9 minutes
+(commit e879cc8). The run before it, of commit 008e1b0, ended SIGNOFF FAIL on cam16x16 because the entry run at ss
+was shorter than five time constants of vvss (see the design failures); it took 393.6 CPU minutes in 63 minutes 3 s,
+two runs of the previous commit's macro bench sharing the machine for its first 12 minutes, every other figure the
+same as in the run of commit 0d88691.
+
+The machine was slower that day than for the run of commit f137cdf below: hold_snm and read_snm, whose decks this
+work did not touch, took 1.21 and 1.27 times their CPU of that run. The whole-macro counts did not move: the macro
+bench's 65 cycles took 8,051, 8,081, 8,152, 8,095 and 7,801 timepoints at tt, ss, ff, sf and fs (8,115, 8,141,
+8,146, 8,164 and 7,878 before), and the wake bench's 21 cycles 2,258, 2,248, 2,294, 2,283 and 2,209 (2,283, 2,249,
+2,291, 2,289 and 2,230 before). The entry bench, now 12 ms long, took 923 to 937 (719 to 731 before). CPU by bench
+from the same sampler as below:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 20 20 20
+
+   * - Bench (configuration)
+     - Runs
+     - CPU a run, commit 0d88691
+     - CPU in all, commit 0d88691
+     - CPU in all, commit f137cdf
+   * - macro (cam16x16)
+     - 5
+     - 2,032 to 2,272 s
+     - 176.3 min
+     - 131.0 min
+   * - wake (cam16x16)
+     - 5
+     - 559 to 681 s
+     - 50.3 min
+     - 38.8 min
+   * - hold_snm (cam16x16)
+     - 400
+     - 5.2 s on average
+     - 34.5 min
+     - 28.5 min
+   * - strobe (cam_row)
+     - 100
+     - 15 to 29 s
+     - 33.5 min
+     - 26.3 min
+   * - array_search (cam_array), new
+     - 10
+     - 107 to 170 s
+     - 22.8 min
+     -
+   * - entry (cam16x16), 12 ms of retention in place of 8
+     - 5
+     - 145 to 251 s
+     - 15.7 min
+     - 10.2 min
+   * - latch_edges (cam16x16)
+     - 5
+     - 155 to 170 s
+     - 13.5 min
+     - 12.0 min
+   * - fault mask_left_out_of_slb (latch_edges at five corners)
+     - 5
+     - 140 to 166 s
+     - 12.7 min
+     - 11.7 min
+   * - row_search (both configurations), 2 ns tmax
+     - 20
+     - 34 to 41 s
+     - 12.6 min
+     - 10.6 min
+   * - model (cam16x16)
+     - 5
+     - three ngspice runs a corner, 21 to 93 s each
+     - 11.6 min
+     - 10.3 min
+   * - faults strobe_without_replica and fault_circuit_model (flag_glitch at five corners each),
+       fault_logic, pulse_gate_on_wake, layout_missing_contact, array_replica_sl_joined
+     - 10 ngspice runs, two logic benches and two LVS
+     -
+     - 11.2 min
+     - 9.5 min
+   * - flag_glitch (cam16x16)
+     - 5
+     - 63 to 73 s
+     - 5.6 min
+     - 5.4 min
+   * - read_snm (cam16x16)
+     - 200
+     - 1.1 s on average
+     - 3.8 min
+     - 3.0 min
+
+What the array costs in CI is its own bench and fault (22.8 minutes and a few seconds), about 10% of each
+whole-macro run for the dummies' devices (see Cost of the drawn array), and 5.5 minutes of the longer entry run.
+
+Before the drawn array, the ``.ci/run`` of commit f137cdf, with the mask and the 2 ns step
 limit, on a fresh clone with an empty HOME and a read-only copy of the shared documents beside it, ran under GNU time
 on 8 cores (2026-12-25). It exited 0 with both configurations at SIGNOFF PASS in 48 minutes 31 s of wall time, and
 took 18,040 s of user and 139 s of system time: 303.0 CPU minutes. A 2-core machine of the same speed would need
@@ -1101,6 +1246,48 @@ share on the macro bench. latch_edges grew from 9 cycles with one extracted row 
 ``.ci/run`` of commit f137cdf its five runs took 12.0 CPU minutes (137 to 154 s a run), against 5.2 minutes (59 to 66 s a run) in that of
 commit 9509f4f, when the machine ran faster (see Run time).
 
+Cost of the drawn array
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn array enters every whole-macro deck in place of 17 extracted rows: one flat subcircuit of 3,638
+transistors and 15,780 capacitors, where the rows gave 17 times 184 transistors and 1,061 capacitors (from the
+runs' own cell netlists). The 510 transistors more are the dummies (30 a row, 18 of them with every terminal on one
+net, which LVS drops but the extraction keeps), about 10% more devices in a whole-macro deck of about 5,300. The
+macro bench at tt on the rows of commit ddc4259 and on the array of commit 008e1b0, ``signoff sim`` by hand, the
+second started 13 minutes after the first, both ending under the first ``.ci/run``'s load on the same 8 cores
+(2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - macro, tt, tmax 2 ns
+     - Extracted rows (ddc4259)
+     - Extracted array (008e1b0)
+   * - Timepoints
+     - 8,115
+     - 8,051
+   * - CPU (user)
+     - 1,637 s (GNU time)
+     - about 1,846 s (the ngspice process's own time, read every 2 s)
+   * - search_power_uw
+     - 180.52
+     - 170.97
+
+The two CPU figures were taken under different loads, so the array's cost is read from the counts and the CI runs:
+the timepoints are the same within 1%, and the devices about 10% more. In CI the macro bench's five runs took
+176.3 minutes against 131.0 in the ``.ci/run`` of commit f137cdf (see Run time), 1.35 times as much on a day when
+the benches that this work did not touch took 1.21 to 1.27 times their CPU of that run, so the array's share is
+about a tenth of the macro bench. The array's own bench,
+array_search, costs 10 runs of 373 to 422 timepoints (about 100 to 160 CPU s each), and its planted fault an LVS
+of a few seconds.
+
+Three attempts were made to pay for the array inside the 200-minute budget, each judged by the rule of the next
+section: the strobe bench at reltol 1e-3 (not kept, its margin moved past the 10 ps floor at tt), row_search with a
+2 ns tmax (kept, about half a CPU minute), and array_search cut from 80 to 50 ns, one search fewer (736 to 791
+timepoints a run at 80 ns on the schematic array, 438 to 477 at 50 ns on the extracted one), and run with a 2 ns
+tmax (kept, 373 to 422 timepoints). Together they save far less than the array costs, so
+ci:cpu_minutes stays in signoff/pending.
+
 Integration settings
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -1290,6 +1477,18 @@ about the same CPU, within the spread of the machine; latch_edges takes 10% fewe
 the pair run side by side. The design review had measured the 2 ns tmax on the macro deck at tt alone, before the
 mask (9,242 to 8,037 timepoints, search power within 0.03%); the five corners bear that out.
 
+The same rule was applied to the row and array decks when the array was drawn (commit 008e1b0's circuit, runs by
+hand with ``signoff sim`` outside CI on a copy of each deck with only its tmax changed, five to ten runs at once on
+the 8 cores, 2026-12-25). row_search at 2 ns against 0.5 ns, judged by sbm_delay_ns (search_delay, both
+configurations) and vvdd_droop_mv (vvdd_droop) at every corner and both temperatures: the delays agree within
+0.6 ps (1.7386 against 1.7387 ns at ss, -20 C) and the least vvdd to the last printed digit. The ten runs took 323
+CPU s against 340, so it is kept, a saving of about half a CPU minute in the two configurations. array_search at 2 ns
+against 0.5 ns: sbm_delay_ns within 0.4 ps at every corner and temperature (1.8207 against 1.8208 ns at ss,
+-20 C), vvdd_droop_mv within 0.1 mV, and 373 to 422 timepoints a run against 420 to 477, so it is kept. The strobe
+bench at reltol 1e-3 in place of the configuration's 1e-4 was not kept: strobe_margin moved from 234.6 to 216.9
+ps at tt (20 samples each) and from 363.4 to 354.1 ps at ss, past the 10 ps floor at tt, for 14% less CPU
+(310 against 361 s for the 20 samples at tt).
+
 Faults
 ~~~~~~
 
@@ -1340,6 +1539,15 @@ commit 439a7ab it was caught with 5 wrong flags at every corner. At tt they were
 with every bit masked, row 1 in the first search after wake-up (low byte masked, which should find row 1 by its
 high byte) and one row in the search with bit 0 alone compared, each a flag low where the row should match. Its five runs took 11.5 CPU
 minutes there. A run of the patched copy at ff by hand, before the commit, gave the same 5.
+
+The array's fault, array_replica_sl_joined (tests/faults/array_replica_sl_joined.patch), draws the replica's SL15
+segment on through the gap into the array's SL15, as if the column had been drawn in one piece, which is the
+fault that keeping the replica apart prevents (the design review's finding 24). It is aimed at the array's LVS,
+which reports rsl and sl15 shorted. On the redrawn row, fault_circuit_model is caught at four of the five corners
+(one glitch each) and no longer at ff, where it was the thinnest catch before: in the first ``.ci/run`` with the
+array (commit 008e1b0) its latest change after the strobe at ff equalled the latch delay (351.8 ps), so the lighter
+matchline leaves the narrow driver's late search line inside the latch window there. One corner is enough for
+signoff to count a fault caught.
 
 Earlier CI runs
 ~~~~~~~~~~~~~~~

@@ -10,9 +10,10 @@ every cell keeps its bit. It runs from 1.08 to 1.32 V over -20 to 85 C at up to 
 
 Every figure below names the run that made it and the view it comes from: the real-number model, the schematic
 (hand-written transistor netlists and the sequencer on kit cells, with estimated wire loads), or the extracted
-layout of the drawn word row. Unless a figure says otherwise, transistor and model figures come from the ``.ci/run`` of
-commit f137cdf on a fresh clone (2026-12-25), which ran ``signoff run`` on both configurations. The word row, the replica
-row included, is simulated from its extracted netlist in every bench that holds it.
+layout of the drawn word row and array. Unless a figure says otherwise, transistor and model figures come from the ``.ci/run`` of
+commit 0d88691 on a fresh clone (2026-12-26), which ran ``signoff run`` on all three configurations. Every
+whole-macro bench simulates the drawn array's extracted netlist, the replica row included, and every bench that
+holds a row alone the extracted row.
 
 Ports
 -----
@@ -138,47 +139,53 @@ extracted, at both temperature ends of every corner.
      - 1.08 V, -20 C
      - 1.08 V, 85 C
    * - Search-line edge to flag, single-bit miss, at -20 / 85 C (extracted row)
-     - 1.095 / 1.115 ns
-     - 1.954 / 1.893 ns
-     - 0.709 / 0.748 ns
-     - 1.519 / 1.462 ns
-     - 1.422 / 1.405 ns
+     - 0.983 / 1.005 ns
+     - 1.740 / 1.692 ns
+     - 0.638 / 0.676 ns
+     - 1.344 / 1.300 ns
+     - 1.279 / 1.267 ns
+   * - Search-line edge to flag, single-bit miss on the farthest row and bit, at -20 / 85 C (extracted array)
+     - 1.030 / 1.051 ns
+     - 1.821 / 1.770 ns
+     - 0.665 / 0.702 ns
+     - 1.399 / 1.354 ns
+     - 1.342 / 1.327 ns
    * - Search-line edge to strobe, at -20 / 85 C (extracted row)
-     - 0.763 / 0.769 ns
-     - 1.376 / 1.313 ns
-     - 0.495 / 0.517 ns
-     - 1.059 / 1.002 ns
-     - 1.004 / 0.986 ns
+     - 0.659 / 0.669 ns
+     - 1.178 / 1.131 ns
+     - 0.430 / 0.451 ns
+     - 0.908 / 0.862 ns
+     - 0.867 / 0.854 ns
    * - Search-line edge to flag, single-bit miss, at the corner's temperature (model)
-     - 1.060 ns
-     - 1.878 ns
-     - 0.715 ns
-     - 1.435 ns
-     - 1.362 ns
-   * - Release of pd to the first correct search (schematic, extracted rows)
-     - 21.43 ns
-     - 22.83 ns
-     - 20.79 ns
-     - 22.06 ns
-     - 22.09 ns
+     - 0.974 ns
+     - 1.709 ns
+     - 0.661 ns
+     - 1.304 ns
+     - 1.249 ns
+   * - Release of pd to the first correct search (schematic, extracted array)
+     - 21.33 ns
+     - 22.62 ns
+     - 20.69 ns
+     - 21.88 ns
+     - 21.98 ns
    * - vvdd droop at the search-line edge, worse of -20 / 85 C (extracted row)
      - 43.8 mV
      - 39.2 mV
-     - 47.2 mV
+     - 47.1 mV
      - 38.8 mV
-     - 38.5 mV
+     - 38.2 mV
 
 The specification allows 3.0 ns of search delay and 40 ns of wake-up. The whole-macro bench (macro) checks every
 flag 9.5 and 19.5 ns after the rising edge of each search, and every rdata bit 4.0 and 9.5 ns after the falling
-edge of each read, at every corner. It found no wrong flag or bit. At tt the flag of a single-bit miss falls about 1.35 ns
-after the clock's rising edge at the row benches' control buffers (the flag_glitch bench, see the first plot).
+edge of each read, at every corner. It found no wrong flag or bit. The farthest row and bit of the array is 0.05 to
+0.08 ns slower than the row bench's bit 12, from the longer search line and the neighbouring rows.
 
 **Setup and hold.** Every input (the enables, addr, key, mask and wdata) must be steady from 0.5 ns before the rising
 edge of clk to 0.5 ns after it, at every corner, both times taken at half supply on the pins. The latch_edges
 bench drives the next inputs exactly 0.5 ns after each rising edge, as the complement of the current ones (mask
 included), and two operations' inputs exactly 0.5 ns before their rising edge, and checks the written row's cells
 and three rows' flags after each. Four of its eleven cycles are masked searches (see below). Its figures, from the
-``.ci/run`` of commit f137cdf (schematic with the extracted row and replica):
+``.ci/run`` of commit 0d88691 (schematic with the extracted row and replica):
 
 .. list-table::
    :header-rows: 1
@@ -221,18 +228,18 @@ and three rows' flags after each. Four of its eleven cycles are masked searches 
      - 0.269 ns
      - 0.290 ns
    * - clk to the flag at half supply, a hit after a miss and a miss in every bit after a hit
-     - 2.244 ns
-     - 3.637 ns
-     - 1.629 ns
-     - 2.854 ns
-     - 2.901 ns
+     - 2.153 ns
+     - 3.476 ns
+     - 1.572 ns
+     - 2.733 ns
+     - 2.787 ns
    * - Latch edge margin (at least 300 ps): latches closed to the first pulse at half supply, and last pulse
        at half supply to the first latch output moving
-     - 487 / 773 ps
-     - 676 / 1,049 ps
-     - 401 / 640 ps
-     - 574 / 860 ps
-     - 648 / 989 ps
+     - 487 / 789 ps
+     - 676 / 1,077 ps
+     - 401 / 647 ps
+     - 574 / 875 ps
+     - 648 / 1,025 ps
    * - Wrong flags in the masked searches (mask_errors, at most 0)
      - 0
      - 0
@@ -256,7 +263,7 @@ An input that changes at the hold time reaches the latch after its own pin-to-la
 ss is that delay less the 7 ps by which the latest closing (0.507 ns) follows the 0.5 ns hold time: 0.337 ns. The least latch edge margin is at the rising
 edge at every corner: the pulses rise one delay cell after the clock, and the delay cell is quickest at ff. That
 delay cell also puts the flags later after clk than before this gate was added. In latch_edges the row's flag, on a
-kit inverter and 20 fF, moves at most 3.64 ns after clk (ss); a single-bit miss, which that bench does not run,
+kit inverter and 20 fF, moves at most 3.48 ns after clk (ss); a single-bit miss, which that bench does not run,
 is 0.04 to 0.09 ns slower than a miss in every bit on the extracted row (the model table in the testbench
 notes). The whole-macro bench checks every flag 9.5 ns after the rising edge.
 
@@ -266,7 +273,7 @@ notes). The whole-macro bench checks every flag 9.5 ns after the rising edge.
    farthest from the sense. ``signoff sim signoff/cam16x16.toml flag_glitch --corner tt`` (extracted rows), plotted
    by plots/search_waves.py.
 
-The real-number model (rtl/cam_model.sv) reproduces the transistors' single-bit-miss delay within 3.0% to 5.5% at
+The real-number model (rtl/cam_model.sv) reproduces the transistors' single-bit-miss delay within 1.4% to 3.0% at
 the five corners, against 15% allowed. Its delay is flat from one mismatching bit on, because the strobe sets it,
 and the transistors' is flat from two bits on.
 
@@ -312,9 +319,9 @@ corner, and the pd sweep raises it at six moments of a write, a read and an idle
        1 ns (tt) or 5 ns (ss) into the high phase on
      - none, but at ss with pd 1 ns into the high phase the launched pulse above
 
-The entry figures are from the ``.ci/run`` of commit f137cdf (with the mask's latches) and the sweep's from ``make
-pd-sweep`` on commit e2f4457, before the mask (2026-12-25), both on the schematic with extracted rows; the testbench notes
-give every point.
+The entry figures are from the ``.ci/run`` of commit 0d88691 (schematic with the extracted array) and the sweep's
+from ``make pd-sweep`` on commit e2f4457, before the mask and the drawn array (2026-12-25, schematic with extracted
+rows); the testbench notes give every point.
 
 .. list-table::
    :header-rows: 1
@@ -324,11 +331,11 @@ give every point.
      - Where
      - From
    * - Supply current in retention, clock running
-     - 1.029 uA (limit 1.5 uA)
+     - 1.030 uA (limit 1.5 uA)
      - ff, 1.32 V, 85 C
-     - wake bench, schematic with extracted rows
+     - wake bench, schematic with the extracted array
    * - Same, at the other corners
-     - 0.130 uA (fs), 0.021 uA (tt), 0.005 uA (sf), 0.002 uA (ss)
+     - 0.130 uA (fs), 0.021 uA (tt), 0.005 uA (sf), 0.003 uA (ss)
      - the corner's own temperature
      - wake bench
    * - vvss in retention, 40 mismatch samples at every corner and temperature end
@@ -336,11 +343,11 @@ give every point.
      - fs, -20 C to sf, 85 C
      - hold_snm bench, schematic
    * - Release to the first correct search
-     - 20.8 to 22.8 ns (limit 40 ns)
+     - 20.7 to 22.6 ns (limit 40 ns)
      - ff to ss
      - wake bench
    * - Least distance of a storage-node pair from the separatrix during wake-up
-     - 528.4 mV
+     - 529.7 mV
      - sf
      - wake bench
 
@@ -378,11 +385,11 @@ Margins
      - read_snm, schematic
    * - Strobe margin: strobe less the row's own sense crossing, single-bit miss on bit 15, mean less 3 sigma of
        20 samples at each corner
-     - 146.8 ps (own limit 55 ps); 183 ps at tt, 251 at ss, 165 at sf, 232 at fs
+     - 174.9 ps (own limit 55 ps); 235 ps at tt, 363 at ss, 255 at sf, 299 at fs
      - ff
      - strobe, one search from a stored state, extracted rows (cam_row configuration)
    * - Matching matchline above the sense trip point at the strobe, and single-bit-miss matchline below it
-     - 465 to 529 mV, and 261 to 326 mV
+     - 464 to 528 mV, and 295 to 380 mV
      - sf is the least of both
      - model
    * - Flag crossings where a flag must hold, in every order of match and miss and after iso
@@ -390,12 +397,10 @@ Margins
      - every corner
      - flag_glitch, extracted row
 
-The strobe margin's mean did not move with the mask (266.1 ps before and 267.2 ps after it at ff, ``signoff sim``
-of the strobe bench on commits 9509f4f and 5bdc42b side by side, extracted rows), but its mean less 3 sigma went
-from 163.4 to 146.8 ps at ff and by 38 to 109 ps at the other corners: the 20 mismatch samples are not the same
-draw once the mask's devices are in the deck (the sigma of the strobe time went from 14.3 to 10.9 ps at ff, and
-that of the row's sense crossing from 11.1 to 12.4 ps). Twenty samples fix a sigma to about 16%. The means at the
-other corners were not compared, so the drop there is not shown to be of the draw alone.
+With the redrawn row the strobe margin rose at every corner (174.9 against 146.8 ps at ff, and 235 against 183 ps
+at tt, in the ``.ci/run`` of commit f137cdf before the redraw). The row's and the replica's matchlines lost the same
+wiring, so the strobe moved earlier with the row's own crossing; the 20 mismatch samples of the two runs are not
+the same draw, so part of the change may be the draw.
 
 .. figure:: butterflies.png
 
@@ -406,9 +411,10 @@ other corners were not compared, so the drop there is not shown to be of the dra
 Power
 -----
 
-Searches at 1.2 V and 50 MHz draw 180.5 uW at tt (the macro bench's 32 search cycles, mask low, schematic with
-extracted rows, ``.ci/run`` of commit f137cdf), against 300 uW allowed. The mask's enable latches added about 4 uW
-(176.2 uW before them, run side by side at tt). The retention current is given above.
+Searches at 1.2 V and 50 MHz draw 171.0 uW at tt (the macro bench's 32 search cycles, mask low, schematic with the
+extracted array, ``.ci/run`` of commit 0d88691), against 300 uW allowed. The redrawn row's lighter matchline took
+it from 180.5 uW (extracted rows of the row before, run side by side at tt). The retention current is given
+above.
 
 Sequencer
 ---------
@@ -426,23 +432,61 @@ retention with an operation held from the release (a masked search among them), 
 with the next write on the pins. It checks that no pulse or word select rises while ready is low or, unless the
 edge before pd launched it, while pd is high; that no pulse is high while an input latch is open; that the
 precharge starts at least 0.5 ns after the falling edge of clk; and that every word, flag and rdata is right. It
-reported no failure in the ``.ci/run`` of commit f137cdf. The least precharge delay was 0.852 ns (fast Liberty) and 2.167 ns (slow), the
+reported no failure in the ``.ci/run`` of commit 0d88691. The least precharge delay was 0.852 ns (fast Liberty) and 2.167 ns (slow), the
 least time from the latches closing to a pulse 0.352 ns and 0.845 ns, and from the pulses falling to a latch
 opening 0.498 ns and 1.207 ns. The reset test (``python3 benches/run_logic.py reset``) holds pd high from time zero
 and found no unknown output. The kit's stock OpenROAD flow (``python3 flow/run_flow.py``) places and routes it with
 the slow and fast Liberty corners in one run and a 5% derate. It routed with no violation, and its worst slack was
 0.534 ns at the slow corner and 0.339 ns at the fast one.
 
-The drawn row
--------------
+The drawn row and array
+-----------------------
+
+.. figure:: cam_array.png
+
+   The drawn array (layout/cam_array.py, plotted by layout/plot_array.py): 16 word rows with ml_sense on the left,
+   the two tap columns with their Metal4 rail straps, and the replica row apart at the bottom.
 
 .. figure:: cam_row.png
 
-   The drawn word row (layout/cam_row.py, plotted by layout/plot_row.py).
+   One drawn word row (layout/cam_row.py, plotted by layout/plot_row.py).
 
-The word row is 78.9 um by 3.9 um: 16 cells of 2.8 um by 3.9 um, two tap columns, and the matchline sense at the
-end next to bit 0. It has no DRC error and matches its schematic in LVS. The extracted matchline wiring is 26.1 fF,
-and the whole matchline, devices included, is 47 fF in the model bench's sweep of the extracted row at tt. The farthest N+ area from a
-substrate tie lies 19.1 um away, against the 20 um of the kit's latch-up rule. The replica row is a second
-instance of the same drawn row. The array, the column periphery, ml_strobe and the sequencer are not drawn as
-one macro.
+The word row is 82.7 um by 4.7 um: 16 cells of 2.8 um by 4.7 um, two tap columns, dummy devices at both ends and
+beside each tap, and the matchline sense at the end next to bit 0. The array stacks 16 rows unmirrored at 4.7 um
+and puts the replica row 1.0 um below the last word with column segments of its own, 84.0 um by 80.9 um in all.
+Both have no DRC error and match their schematics in LVS. In signoff's extraction of one row (capacitance only) the
+matchline carries 16.7 fF of wiring and the word line 16.4 fF, and a cell's q and qb differ by at most 1.78%. The
+farthest N+ area from a substrate tie lies 14.0 um away, against the 20 um of the kit's latch-up rule.
+
+The single-bit miss on the farthest row and bit of the extracted array, search-line edge at the array's edge to
+the flag, is the array's own figure, at most 3.0 ns with 2.0 ns as a stretch (signoff/cam_array.toml in the
+``.ci/run`` of commit 0d88691, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -20 C
+     - 85 C
+   * - tt
+     - 1.030 ns
+     - 1.051 ns
+   * - ss
+     - 1.821 ns
+     - 1.770 ns
+   * - ff
+     - 0.665 ns
+     - 0.702 ns
+   * - sf
+     - 1.399 ns
+     - 1.354 ns
+   * - fs
+     - 1.342 ns
+     - 1.327 ns
+
+In that bench every row searches at once, so vvdd droops more than in the row bench: by up to 57.5 mV at ff and
+85 C (51.2 at tt, 43.9 at ss, 44.4 at sf, 45.2 at fs), where the row bench's own row allows 60 mV. The array bench
+prints the droop and no row judges it there.
+
+The search-line drivers, the bitline periphery, ml_strobe and the sequencer are not drawn yet, so the macro's
+figures come from the extracted array with those blocks as schematics.
