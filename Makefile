@@ -58,8 +58,7 @@ layout:
 	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/cam_array.py
 
 layout-png: layout
-	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot_row.py
-	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot_array.py
+	$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot_layouts.py
 
 # crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss ff_low ff_wcs ss_bcs

@@ -444,12 +444,12 @@ The drawn row and array
 
 .. figure:: cam_array.png
 
-   The drawn array (layout/cam_array.py, plotted by layout/plot_array.py): 16 word rows with ml_sense on the left,
+   The drawn array (layout/cam_array.py, plotted by layout/plot_layouts.py): 16 word rows with ml_sense on the left,
    the two tap columns with their Metal4 rail straps, and the replica row apart at the bottom.
 
 .. figure:: cam_row.png
 
-   One drawn word row (layout/cam_row.py, plotted by layout/plot_row.py).
+   One drawn word row (layout/cam_row.py, plotted by layout/plot_layouts.py).
 
 The word row is 82.7 um by 4.7 um: 16 cells of 2.8 um by 4.7 um, two tap columns, dummy devices at both ends and
 beside each tap, and the matchline sense at the end next to bit 0. The array stacks 16 rows unmirrored at 4.7 um

@@ -6,8 +6,9 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from cam_row import (BITS, CELL_W, COLUMNS, M2, M3, ML_Y, PITCH, ROW_BOTTOM, ROW_TOP, T1, T3, T4,  # noqa: E402
-                     VDD_Y, VSS_RAIL, VSS_Y, VVDD_RAIL, VVSS_Y, WL_Y, Row, box, label, layout, place, via1, via2)
+from cam_row import (BITS, CELL_W, COLUMNS, DUMMY_W, LABELS, M2, M3, ML_Y, PITCH, ROW_BOTTOM, ROW_TOP, T1,  # noqa: E402
+                     T3, T4, VDD_Y, VSS_RAIL, VSS_Y, VVDD_RAIL, VVSS_Y, WL_Y, Row, box, label, layout, place, via1,
+                     via2)
 
 WORDS = 16
 REPLICA_GAP = 1.0
@@ -15,7 +16,7 @@ OUTPUT = "build/layout/cam_array.gds"
 
 M4 = layout.layer(50, 0)
 VIA3 = layout.layer(49, 0)
-M4_LABEL = layout.layer(50, 25)
+LABELS[M4] = layout.layer(50, 25)
 
 # Row k sits below row k - 1, so the search-line drivers go above row 0 and row 15 is the farthest word.
 ROW_Y = [-word * PITCH for word in range(WORDS)]
@@ -26,12 +27,6 @@ BOTTOM = REPLICA_Y + ROW_BOTTOM
 
 def via3(cell, x, y):
     box(cell, VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def segment(row, net, track):
-    """x span of a sense track's Metal2 segment, as draw_tracks() draws it."""
-    xs = row.sense_tracks[(net, track)]
-    return min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.6)
 
 
 def vertical(cell, x, y1, y2, layer=M3):
@@ -55,7 +50,7 @@ def main():
     # control lines down the sense column: pre_b and iso reach the replica, the strobe stops at row 15
     lines = {}
     for net, track in (("pre_b", T3), ("iso", T1), ("strobe", T1)):
-        left, right = segment(row, net, track)
+        left, right = row.segment(net, track)
         lines[net] = (left + 0.25, track)
     lines["vvdd"] = (0.5, sum(VVDD_RAIL) / 2)
     xs = sorted(x for x, _ in lines.values())
@@ -106,7 +101,7 @@ def main():
     box(top, M4, last + 0.45 - 0.15, rsl_y - 0.15, last + CELL_W - 0.45 + 0.15, rsl_y + 0.15)
     for column in (0.45, CELL_W - 0.45):
         via3(top, last + column, rsl_y)
-    top.shapes(M4_LABEL).insert(label_text("rsl", last + CELL_W / 2, rsl_y))
+    label(top, M4, "rsl", last + CELL_W / 2, rsl_y)
 
     # replica word line held low, through a jumper at the row's end
     x = row.end
@@ -121,7 +116,7 @@ def main():
     for net, (x, y) in lines.items():
         label(top, M3, net, x, TOP - 0.2)
     for net, offset, _ in straps:
-        top.shapes(M4_LABEL).insert(label_text(net, row.tap_x[0] + offset, TOP - 0.2))
+        label(top, M4, net, row.tap_x[0] + offset, TOP - 0.2)
     for word, y0 in enumerate(ROW_Y):
         label(top, M2, f"wl{word}", row.end - 0.3, y0 + WL_Y)
         label(top, M2, f"match{word}", row.track("match", T4), y0 + T4)
@@ -135,13 +130,9 @@ def main():
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT, options_top(top))
-    width = row.end + 1.25
+    width = row.end + DUMMY_W
     print(f"cam_array: {width:.2f} x {TOP - BOTTOM:.2f} um, {WORDS} rows at {PITCH:.2f} um and the replica "
           f"{REPLICA_GAP:.2f} um below them")
-
-
-def label_text(text, x, y):
-    return pya.DText(text, pya.DTrans(pya.DVector(x, y)))
 
 
 def options_top(cell):

@@ -232,6 +232,11 @@ def length(w, l):
     return 0.68 + l if w >= 0.3 else 0.74 + l
 
 
+def track_span(xs):
+    """x span of a sense track's Metal2 segment through the vias at xs, at least 0.6 um long."""
+    return min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.6)
+
+
 class Sense:
     def __init__(self, cell):
         self.cell = cell
@@ -287,8 +292,8 @@ class Sense:
 
     def draw_tracks(self):
         for (net, track), xs in self.tracks.items():
-            right = max(max(xs) + 0.15, min(xs) + 0.6)
-            box(self.cell, M2, min(xs) - 0.15, track - RAIL_HALF, right, track + RAIL_HALF)
+            left, right = track_span(xs)
+            box(self.cell, M2, left, track - RAIL_HALF, right, track + RAIL_HALF)
 
     def draw_implant(self, width):
         """One pSD band over the PMOS row, broken around the well ties."""
@@ -598,6 +603,9 @@ class Row:
 
     def track(self, net, track):
         return self.sense_tracks[(net, track)][0]
+
+    def segment(self, net, track):
+        return track_span(self.sense_tracks[(net, track)])
 
     def storage_labels(self, cell, dy=0.0, prefix=""):
         for bit, x0 in enumerate(self.bit_x):

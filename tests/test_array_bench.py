@@ -7,10 +7,9 @@ from benches import gen_array_bench as bench
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
-def test_storage_nodes_in_both_namings():
-    assert bench.storage_node(15, 3, "q", flat=False) == "xarray.xrow15.xbit3_q"
-    assert bench.storage_node(15, 3, "q", flat=True) == "xarray.xrow15_xbit3_q"
-    assert bench.storage_node(bench.WORDS, 15, "qb", flat=True) == "xarray.xreplica_xbit15_qb"
+def test_storage_nodes_take_the_flat_extracted_names():
+    assert bench.storage_node(15, 3, "q") == "xarray.xrow15_xbit3_q"
+    assert bench.storage_node(bench.WORDS, 15, "qb") == "xarray.xreplica_xbit15_qb"
 
 
 def test_far_row_matches_the_first_key_and_its_neighbour_the_miss():

@@ -202,7 +202,7 @@ array's and the mask's cost, and the step limits judged at every corner beside t
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the generated levels cam_array and cam16x16 (spice/gen_levels.py) |
-| layout/ | the drawings of the word row (cam_row.py, which writes build/layout/cam_row.gds) and of the array (cam_array.py, build/layout/cam_array.gds), their pictures (plot_row.py, plot_array.py), the layout rule script (rules.py) and the wiring sums of an extracted netlist (wiring.py) |
+| layout/ | the drawings of the word row (cam_row.py, which writes build/layout/cam_row.gds) and of the array (cam_array.py, build/layout/cam_array.gds), their pictures (plot_layouts.py), the layout rule script (rules.py) and the wiring sums of an extracted netlist (wiring.py) |
 | rtl/ | the sequencer cam_ctrl in SystemVerilog, its synthesis script, which writes spice/cam_ctrl.sp, and the real-number model cam_model.sv |
 | benches/ | hand-written ngspice decks under 200 lines with their generated include files (gen_benches.py, gen_row_benches.py, gen_array_bench.py, gen_hold_snm.py), the model's Icarus bench, and the sequencer's self-checking bench and reset test with their script run_logic.py |
 | flow/ | the stock OpenROAD flow of the sequencer: its configuration, constraints and script run_flow.py |
