@@ -793,7 +793,8 @@ the replica row 1.0 um below row 15 with column segments of its own.
 
 The row was redrawn from one of 3.9 um pitch, in which the matchline and the word line ran 0.21 um from vss. The
 figures of that row and of this one, from ``signoff extract`` of each and row_search at ss run by hand on the same
-machine one after the other (extracted row; commit ddc4259 before the redraw, and the commit that drew the array):
+machine one after the other (extracted row; commit ddc4259 before the redraw, and commit 008e1b0 after it, whose
+figures the ``.ci/run`` of commit 0d88691 repeated):
 
 .. list-table::
    :header-rows: 1
@@ -834,7 +835,11 @@ is not met, and signoff/pending holds the miss (row ci:cpu_minutes) with the bes
 (commit e879cc8). The run before it, of commit 008e1b0, ended SIGNOFF FAIL on cam16x16 because the entry run at ss
 was shorter than five time constants of vvss (see the design failures); it took 393.6 CPU minutes in 63 minutes 3 s,
 two runs of the previous commit's macro bench sharing the machine for its first 12 minutes, every other figure the
-same as in the run of commit 0d88691.
+same as in the run of commit 0d88691. A third ``.ci/run`` the same way, of commit a6771e1, which only reorganised the layout
+and bench generator code (the same GDS, compared layer by layer, and the same generated decks), exited 0 with all
+three configurations at SIGNOFF PASS and every figure the same in 61 minutes 19 s, and took 23,597 s of user and
+173 s of system time: 396.2 CPU minutes (macro 165.4, wake 48.0, hold_snm 31.4, strobe 31.5, array_search 21.6 by
+the sampler), with the same timepoints in every whole-macro run.
 
 The machine was slower that day than for the run of commit f137cdf below: hold_snm and read_snm, whose decks this
 work did not touch, took 1.21 and 1.27 times their CPU of that run. The whole-macro counts did not move: the macro

@@ -355,3 +355,12 @@ array hangs more on vvss than the 17 extracted rows did (the Metal4 straps and t
 diffusion sits on vvss). The time constant of the earlier runs was not recorded, so how much it grew is not known.
 Fix: the entry run lasts 12 ms. By hand at ss (``signoff sim``, extracted array) that is 7.13 time constants
 (1,684 us), with a settle error of 0.012%, no word changed and 924 timepoints against 724.
+
+A test that pinned the entry run's length
+-----------------------------------------
+
+The ``.ci/run`` of commit 644c13c, which lengthened the entry run to 12 ms, stopped in the Python tests before any
+simulation: tests/test_benches.py looked for the span computed from ``8000e-6``, the old end of the run. Cause: the
+test held the deck's end time as a number, where it meant to hold that the span of time constants is counted from
+pd's edge to the run's end. Fix: the test now checks that the span starts at pd's edge and ends at the ``tran``
+card's own stop time, whatever that is (commit 0d88691).

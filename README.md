@@ -189,7 +189,8 @@ and every part not yet built, each with its reason.
 CI must take at most 200 CPU minutes, so that a 2-core machine finishes within CI's 120-minute limit. It does not
 yet. The `.ci/run` of commit 0d88691, with the drawn array in every whole-macro run, took 411.3 CPU minutes (GNU
 time, every child counted) and 63 minutes 7 s of wall time on 8 cores; the macro and wake benches took 226.6 of
-them. On a 2-core machine of the same speed that is at least 206 minutes of wall time, over CI's 120. CPU minutes
+them. On a 2-core machine of the same speed that is at least 206 minutes of wall time, over CI's 120. A later
+`.ci/run` of commit a6771e1, with the same decks and layouts, took 396.2 CPU minutes and gave the same figures. CPU minutes
 belong to the machine: that day the benches that this work did not touch (hold_snm, read_snm) took 1.21 and 1.27
 times the CPU that they took in the `.ci/run` of commit f137cdf (303.0 CPU minutes), so the two totals do not
 compare closely. The counts do: the macro bench ran its 65 whole-macro cycles in 7,801 to 8,152 timepoints a
