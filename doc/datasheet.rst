@@ -112,7 +112,9 @@ key.
 **Ready handshake.** ready is low in retention and rises at the falling edge where the release of pd is sampled.
 An operation may be held from the release: it is ignored while ready is low and taken at the first rising edge
 with ready high. An example at 50 MHz: pd falls 1 ns after a rising edge, ready rises at the next falling edge
-9 ns later, and the search held on search_en is carried out in the cycle that starts 10 ns after that.
+9 ns later, and the search held on search_en is carried out in the cycle that starts 10 ns after that. The wait is
+set by the clock, up to one period to the falling edge that samples the release and half a period more to the first
+operation, so at a clock below 50 MHz the wake-up takes longer than the times given here.
 
 Timing
 ------
@@ -162,7 +164,8 @@ extracted, at both temperature ends of every corner.
      - 0.661 ns
      - 1.304 ns
      - 1.249 ns
-   * - Release of pd to the first correct search (schematic, extracted array)
+   * - Release of pd to the first correct search, at 50 MHz, pd released 1 ns after a rising edge (schematic,
+       extracted array)
      - 21.33 ns
      - 22.62 ns
      - 20.69 ns
@@ -344,7 +347,7 @@ rows); the testbench notes give every point.
      - hold_snm bench, schematic
    * - Release to the first correct search
      - 20.7 to 22.6 ns (limit 40 ns)
-     - ff to ss
+     - ff to ss, at 50 MHz, pd released 1 ns after a rising edge
      - wake bench
    * - Least distance of a storage-node pair from the separatrix during wake-up
      - 529.7 mV

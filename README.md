@@ -4,8 +4,8 @@ cam16x16 is a 16-word by 16-bit binary content-addressable memory, a hard macro 
 devices. It is the device-address filter in the radio of a wearable health patch. A search compares a 16-bit key
 with every stored word at once and raises one match flag for each word that equals it. Between radio bursts the
 macro sits in a source-biased retention state, in which the periphery is switched off and the array's ground is
-lifted by a diode-connected footer, and it wakes to a correct search well within 40 ns. It runs from 1.08 to
-1.32 V over -20 to 85 C.
+lifted by a diode-connected footer, and, clocked at 50 MHz, it wakes to a correct search well within 40 ns. It runs
+from 1.08 to 1.32 V over -20 to 85 C.
 
 ```
          key[15:0] mask[15:0]                        wdata[15:0]        rdata[15:0]
