@@ -841,86 +841,110 @@ three configurations at SIGNOFF PASS and every figure the same in 61 minutes 19 
 173 s of system time: 396.2 CPU minutes (macro 165.4, wake 48.0, hold_snm 31.4, strobe 31.5, array_search 21.6 by
 the sampler), with the same timepoints in every whole-macro run.
 
+Two more runs of ``.ci/run`` the same way, of commit e27bc3a, which changed only the README and the datasheet,
+exited 0 with all three configurations at SIGNOFF PASS one after the other on one machine (2026-12-26). Both gave
+the same figures, and the worst figure of every row in the README's results table and every whole-macro timepoint
+count was the same as in the run of commit 0d88691. The first took 28,669 s of user and 216 s of system time, 481.4
+CPU minutes, in 74 minutes 32 s. The second ran beside the sampler below and took 29,239 s of user and 212 s of
+system time, 490.9 CPU minutes, in 78 minutes 14 s. A 2-core machine of that speed would need at least 246 minutes.
+The same decks took more CPU than in the run of commit 0d88691, 12% more for the macro bench and up to 70% more for
+the faults, while hold_snm took 3% more and read_snm about 5% less, with nothing but the sampler beside the run.
+The cause of the spread was not looked into.
+
 The machine was slower that day than for the run of commit f137cdf below: hold_snm and read_snm, whose decks this
 work did not touch, took 1.21 and 1.27 times their CPU of that run. The whole-macro counts did not move: the macro
 bench's 65 cycles took 8,051, 8,081, 8,152, 8,095 and 7,801 timepoints at tt, ss, ff, sf and fs (8,115, 8,141,
 8,146, 8,164 and 7,878 before), and the wake bench's 21 cycles 2,258, 2,248, 2,294, 2,283 and 2,209 (2,283, 2,249,
 2,291, 2,289 and 2,230 before). The entry bench, now 12 ms long, took 923 to 937 (719 to 731 before). CPU by bench
-from the same sampler as below:
+from the same sampler as below, for the second run of commit e27bc3a beside the runs of commits 0d88691 and f137cdf:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 20 20 20
+   :widths: 26 10 16 16 16 16
 
    * - Bench (configuration)
      - Runs
-     - CPU a run, commit 0d88691
+     - CPU a run, commit e27bc3a
+     - CPU in all, commit e27bc3a
      - CPU in all, commit 0d88691
      - CPU in all, commit f137cdf
    * - macro (cam16x16)
      - 5
-     - 2,032 to 2,272 s
+     - 2,257 to 2,590 s
+     - 198.1 min
      - 176.3 min
      - 131.0 min
    * - wake (cam16x16)
      - 5
-     - 559 to 681 s
+     - 595 to 776 s
+     - 58.1 min
      - 50.3 min
      - 38.8 min
    * - hold_snm (cam16x16)
      - 400
-     - 5.2 s on average
+     - 5.3 s on average
+     - 35.6 min
      - 34.5 min
      - 28.5 min
    * - strobe (cam_row)
      - 100
-     - 15 to 29 s
+     - 17 to 28 s
+     - 36.7 min
      - 33.5 min
      - 26.3 min
    * - array_search (cam_array), new
      - 10
-     - 107 to 170 s
+     - 135 to 231 s
+     - 30.6 min
      - 22.8 min
      -
    * - entry (cam16x16), 12 ms of retention in place of 8
      - 5
-     - 145 to 251 s
+     - 202 to 346 s
+     - 20.6 min
      - 15.7 min
      - 10.2 min
    * - latch_edges (cam16x16)
      - 5
-     - 155 to 170 s
+     - 215 to 246 s
+     - 19.3 min
      - 13.5 min
      - 12.0 min
    * - fault mask_left_out_of_slb (latch_edges at five corners)
      - 5
-     - 140 to 166 s
+     - 207 to 234 s
+     - 18.2 min
      - 12.7 min
      - 11.7 min
    * - row_search (both configurations), 2 ns tmax
      - 20
-     - 34 to 41 s
+     - 38 to 54 s
+     - 15.8 min
      - 12.6 min
      - 10.6 min
    * - model (cam16x16)
      - 5
-     - three ngspice runs a corner, 21 to 93 s each
+     - three ngspice runs a corner, 198 to 229 s a corner
+     - 17.8 min
      - 11.6 min
      - 10.3 min
    * - faults strobe_without_replica and fault_circuit_model (flag_glitch at five corners each),
        fault_logic, pulse_gate_on_wake, layout_missing_contact, array_replica_sl_joined
      - 10 ngspice runs, two logic benches and two LVS
-     -
+     - 87 to 131 s an ngspice run
+     - 19.0 min
      - 11.2 min
      - 9.5 min
    * - flag_glitch (cam16x16)
      - 5
-     - 63 to 73 s
+     - 102 to 112 s
+     - 9.0 min
      - 5.6 min
      - 5.4 min
    * - read_snm (cam16x16)
      - 200
      - 1.1 s on average
+     - 3.6 min
      - 3.8 min
      - 3.0 min
 

@@ -190,15 +190,17 @@ CI must take at most 200 CPU minutes, so that a 2-core machine finishes within C
 yet. The `.ci/run` of commit 0d88691, with the drawn array in every whole-macro run, took 411.3 CPU minutes (GNU
 time, every child counted) and 63 minutes 7 s of wall time on 8 cores; the macro and wake benches took 226.6 of
 them. On a 2-core machine of the same speed that is at least 206 minutes of wall time, over CI's 120. A later
-`.ci/run` of commit a6771e1, with the same decks and layouts, took 396.2 CPU minutes and gave the same figures. CPU minutes
-belong to the machine: that day the benches that this work did not touch (hold_snm, read_snm) took 1.21 and 1.27
-times the CPU that they took in the `.ci/run` of commit f137cdf (303.0 CPU minutes), so the two totals do not
-compare closely. The counts do: the macro bench ran its 65 whole-macro cycles in 7,801 to 8,152 timepoints a
-corner, against 7,878 to 8,164 on extracted rows in that run, and the wake bench its 21 cycles in 2,209 to 2,294
-against 2,230 to 2,291; what the array adds is about 10% more devices in every whole-macro deck (its dummies), the
-array's own bench (22.8 CPU minutes) and a longer entry run (12 ms, about 200 more timepoints a corner). The best
-total so far is 250.9 (commit e879cc8). doc/benches.rst gives the cycles, timepoints and CPU of every bench, the
-array's and the mask's cost, and the step limits judged at every corner beside the default.
+`.ci/run` of commit a6771e1, with the same decks and layouts, took 396.2 CPU minutes and gave the same figures, and
+the two of commit e27bc3a, which changed only documents, took 481.4 and 490.9 with the same figures and timepoints
+(at least 246 minutes on 2 cores). CPU minutes belong to the machine: on the day of the run of commit a6771e1 the
+benches that this work did not touch (hold_snm, read_snm) took 1.21 and 1.27 times the CPU that they took in the
+`.ci/run` of commit f137cdf (303.0 CPU minutes), so the two totals do not compare closely. The counts do: the macro
+bench ran its 65 whole-macro cycles in 7,801 to 8,152 timepoints a corner, against 7,878 to 8,164 on extracted rows
+in that run, and the wake bench its 21 cycles in 2,209 to 2,294 against 2,230 to 2,291; what the array adds is
+about 10% more devices in every whole-macro deck (its dummies), the array's own bench (22.8 CPU minutes) and a
+longer entry run (12 ms, about 200 more timepoints a corner). The best total so far is 250.9 (commit e879cc8).
+doc/benches.rst gives the cycles, timepoints and CPU of every bench, the array's and the mask's cost, and the step
+limits judged at every corner beside the default.
 
 | Folder | Contents |
 |---|---|
